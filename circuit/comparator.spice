@@ -1,0 +1,2 @@
+.subckt comparator vrail vss inp inn strobe out
+.ends

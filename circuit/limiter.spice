@@ -1,0 +1,2 @@
+.subckt limiter vrail vss vref nbias
+.ends

@@ -1,0 +1,2 @@
+.subckt por vrail vss vref nbias rst_n
+.ends

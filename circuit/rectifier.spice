@@ -1,0 +1,2 @@
+.subckt rectifier rf_p rf_n vrail vss
+.ends
