@@ -1,2 +1,39 @@
+* limiter: shunt regulator holding vrail near 1.83 V
+.subckt limiter_core vrail vss vref nbias tap fb
+
+* RAIL DIVIDER
+* top six segments slightly longer than the bottom three to centre the rail at 1.83 V
+xtop1 vrail top1 vss sky130_fd_pr__res_xhigh_po_0p35 l=154
+xtop2 top1 top2 vss sky130_fd_pr__res_xhigh_po_0p35 l=154
+xtop3 top2 top3 vss sky130_fd_pr__res_xhigh_po_0p35 l=154
+xtop4 top3 top4 vss sky130_fd_pr__res_xhigh_po_0p35 l=154
+xtop5 top4 top5 vss sky130_fd_pr__res_xhigh_po_0p35 l=154
+xtop6 top5 tap vss sky130_fd_pr__res_xhigh_po_0p35 l=154
+xbot1 tap bot1 vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+xbot2 bot1 bot2 vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+xbot3 bot2 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+
+* OTA
+* tail, one bias unit for 100 nA
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* input pair, lvt for headroom at 0.6 V common mode, 10 um2 for offset
+xinp mirror fb tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinn gate vref tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* mirror load, long for offset
+xload1 mirror mirror vrail vrail sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload2 gate mirror vrail vrail sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SHUNT
+* wide, so 5 to 150 uA needs under 0.2 V of gate swing
+xshunt vrail gate vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* COMPENSATION AND FAST PATH
+* Miller cap across the shunt. It also couples a fast rail edge onto the gate, which is the surge clamp.
+xmiller vrail gate sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* Gate to ground, sets the share of a rail edge that reaches the gate. Smaller clamps a surge harder but lets the shunt draw on a slow power-up.
+xgate gate vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+.ends
+
 .subckt limiter vrail vss vref nbias
+xcore vrail vss vref nbias tap tap limiter_core
 .ends
