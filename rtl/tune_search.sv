@@ -14,6 +14,13 @@ module tune_search #(
     output logic       done
 );
 
+  // Keep INIT_WAIT at 3 or more. The first edge after release then moves
+  // only count[0], so rst_n needs no synchronizer. At 1 the first A sample
+  // would be lost, because track_a is decoded a cycle ahead.
+  if (INIT_WAIT < 3 || SETTLE < 1) begin : parameter_check
+    $error("tune_search needs INIT_WAIT >= 3 and SETTLE >= 1");
+  end
+
   localparam logic [4:0] MID_CODE = 5'd16;
   localparam int COUNT_MAX = (INIT_WAIT > SETTLE) ? INIT_WAIT : SETTLE;
   localparam int COUNT_BITS = $clog2(COUNT_MAX + 1);
