@@ -27,3 +27,23 @@ $(BUILD):
 
 clean:
 	rm -rf $(BUILD)
+
+# TESTS AND SIGN-OFF
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: check test signoff system-plot
+
+check: test signoff
+
+test: logic
+	python3 -m pytest -q tests
+
+signoff: logic
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run signoff/abbrect.toml
+
+# WHOLE CIRCUIT AT TYPICAL
+system-plot: logic
+	signoff sim signoff/abbrect.toml system --corner tt
+	python3 scripts/plot_system.py build/signoff/abbrect.sim.system/spec/system/tt/system.raw doc/system_tt.png

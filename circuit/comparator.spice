@@ -8,16 +8,23 @@ xbuf_n2 clock strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xbuf_p2 clock strobe_n vrail vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * TAIL
-* weak on purpose, about 10 uA, so the input pair sits near threshold and integrates with gain
+* weak, about 10 uA, so the drains take several nanoseconds to fall
 xtail tail clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INPUT PAIR
-* 4 um2 each for offset, NMOS because the common mode is the supply
-xin_p drain_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin_n drain_n inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8 um2 each for offset, NMOS because the common mode is the supply
+xin_p drain_p inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin_n drain_n inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* INTEGRATION CAPACITORS
+* 25 fF on each drain so the pair integrates before the latch NMOS turn on. Without them the
+* clock edge and the pair's own channel charge settled the race within a nanosecond, and the
+* latch NMOS offset reached the input at 0.6 of its value (0.25 with them).
+xint_p drain_p vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xint_n drain_n vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * LATCH PAIR
-* 1 um2 each, their offset is divided by the integration gain
+* 1 um2 each, their offset is divided by the integration gain (about 4)
 xcross_np latch_p latch_n drain_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcross_nn latch_n latch_p drain_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcross_pp latch_p latch_n vrail vrail sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

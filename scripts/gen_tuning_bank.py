@@ -3,7 +3,8 @@
 import sys
 
 UNIT_MIM = "sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
-SWITCH_W_PER_UNIT = 1.5
+SWITCH_W_PER_UNIT = 3
+AUX_L = 1
 
 
 def mosfet(name, d, g, s, b, model, w, l):
@@ -21,13 +22,14 @@ def main():
     add("")
     add("* AUXILIARY SUPPLY")
     add("* A small unloaded bridge powers the switch drivers so that code 16 is in place")
-    add("* before the rail can run any logic.")
+    add("* before the rail can run any logic. Low-VT devices start it from the 0.8 V swing")
+    add("* of an open bank, and 1 um keeps their crossover current small.")
     for name, d, g in (("xaux_n1", "rf_p", "rf_n"), ("xaux_n2", "rf_n", "rf_p")):
-        add(mosfet(name, d, g, "vss", "vss", "nfet_01v8_lvt", 0.42, 0.5))
+        add(mosfet(name, d, g, "vss", "vss", "nfet_01v8_lvt", 0.42, AUX_L))
     for name, d, g in (("xaux_p1", "rf_p", "rf_n"), ("xaux_p2", "rf_n", "rf_p")):
-        add(mosfet(name, d, g, "vaux", "vaux", "pfet_01v8", 0.42, 0.5))
-    add("* 1 pF storage")
-    add("xaux_cap vaux vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22")
+        add(mosfet(name, d, g, "vaux", "vaux", "pfet_01v8_lvt", 0.42, AUX_L))
+    add("* 0.5 pF storage, eight times the largest switch gate")
+    add("xaux_cap vaux vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7")
     add("* clamp, three gate-source drops near 1.9 V")
     add(mosfet("xclamp1", "vaux", "vaux", "clamp1", "vss", "nfet_01v8", 0.42, 0.5))
     add(mosfet("xclamp2", "clamp1", "clamp1", "clamp2", "vss", "nfet_01v8", 0.42, 0.5))
@@ -40,37 +42,41 @@ def main():
     add("xmid_cap vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10")
     add("")
     add("* SWITCH DRIVERS")
-    add("* Long PMOS limit the draw from vaux while a rail-level input is high.")
+    add("* Low-VT PMOS pull up from a vaux of 0.7 V at power-up. Once the rail is up, vaux sits")
+    add("* within a conduction drop of it, so a rail-level input leaves them off.")
     for bit in range(5):
         if bit == 4:
             add("* bit 4 forced on while rst_n is low")
-            add(mosfet("xinv4_p", "b4_n", "b4", "vaux", "vaux", "pfet_01v8", 0.42, 1))
+            add(mosfet("xinv4_p", "b4_n", "b4", "vaux", "vaux", "pfet_01v8_lvt", 0.42, 0.5))
             add(mosfet("xinv4_n", "b4_n", "b4", "vss", "vss", "nfet_01v8", 0.42, 0.15))
-            add(mosfet("xnand4_pa", "gate4", "b4_n", "vaux", "vaux", "pfet_01v8", 0.42, 1))
-            add(mosfet("xnand4_pb", "gate4", "rst_n", "vaux", "vaux", "pfet_01v8", 0.42, 1))
+            add(mosfet("xnand4_pa", "gate4", "b4_n", "vaux", "vaux", "pfet_01v8_lvt", 0.42, 0.5))
+            add(mosfet("xnand4_pb", "gate4", "rst_n", "vaux", "vaux", "pfet_01v8_lvt", 0.42, 0.5))
             add(mosfet("xnand4_na", "gate4", "b4_n", "nand4_mid", "vss", "nfet_01v8", 0.42, 0.15))
             add(mosfet("xnand4_nb", "nand4_mid", "rst_n", "vss", "vss", "nfet_01v8", 0.42, 0.15))
         else:
             add(f"* bit {bit} forced off while rst_n is low")
-            add(mosfet(f"xnand{bit}_pa", f"nand{bit}", f"b{bit}", "vaux", "vaux", "pfet_01v8", 0.42, 1))
-            add(mosfet(f"xnand{bit}_pb", f"nand{bit}", "rst_n", "vaux", "vaux", "pfet_01v8", 0.42, 1))
+            add(mosfet(f"xnand{bit}_pa", f"nand{bit}", f"b{bit}", "vaux", "vaux", "pfet_01v8_lvt", 0.42, 0.5))
+            add(mosfet(f"xnand{bit}_pb", f"nand{bit}", "rst_n", "vaux", "vaux", "pfet_01v8_lvt", 0.42, 0.5))
             add(mosfet(f"xnand{bit}_na", f"nand{bit}", f"b{bit}", f"nand{bit}_mid", "vss", "nfet_01v8", 0.42, 0.15))
             add(mosfet(f"xnand{bit}_nb", f"nand{bit}_mid", "rst_n", "vss", "vss", "nfet_01v8", 0.42, 0.15))
-            add(mosfet(f"xinv{bit}_p", f"gate{bit}", f"nand{bit}", "vaux", "vaux", "pfet_01v8", 0.42, 0.15))
+            add(mosfet(f"xinv{bit}_p", f"gate{bit}", f"nand{bit}", "vaux", "vaux", "pfet_01v8_lvt", 0.42, 0.5))
             add(mosfet(f"xinv{bit}_n", f"gate{bit}", f"nand{bit}", "vss", "vss", "nfet_01v8", 0.42, 0.15))
         add("* plate bias follows the switch: vmid when open, vss when closed")
-        add(mosfet(f"xbias{bit}_p", f"bias{bit}", f"gate{bit}", "vmid", "vmid", "pfet_01v8", 0.42, 0.15))
-        add(mosfet(f"xbias{bit}_n", f"bias{bit}", f"gate{bit}", "vss", "vss", "nfet_01v8", 0.42, 0.15))
+        add("* An NMOS passes vmid, because a PMOS would be nearly off at vrail/2.")
+        add(mosfet(f"xopen{bit}_p", f"open{bit}", f"gate{bit}", "vaux", "vaux", "pfet_01v8_lvt", 0.42, 0.5))
+        add(mosfet(f"xopen{bit}_n", f"open{bit}", f"gate{bit}", "vss", "vss", "nfet_01v8", 0.42, 0.15))
+        add(mosfet(f"xbias{bit}_mid", f"bias{bit}", f"open{bit}", "vmid", "vss", "nfet_01v8", 0.42, 0.15))
+        add(mosfet(f"xbias{bit}_low", f"bias{bit}", f"gate{bit}", "vss", "vss", "nfet_01v8", 0.42, 0.15))
         add("")
     add("* CAPACITOR GROUPS")
     add("* unit: two 2 x 2 um MIMs in series on each side, about 2.3 fF across rf_p and rf_n")
     for bit in range(5):
         units = 1 << bit
         width = SWITCH_W_PER_UNIT * units
-        add(f"* bit {bit}, {units} unit{'s' if units > 1 else ''}, switch Q above 100 at 1.5 um a unit")
-        add(mosfet(f"xswitch{bit}", f"plate{bit}_p", f"gate{bit}", f"plate{bit}_n", "vss", "nfet_01v8", width, 0.15))
-        add(f"xbias{bit}_rp plate{bit}_p bias{bit} vss sky130_fd_pr__res_xhigh_po_0p35 l=140")
-        add(f"xbias{bit}_rn plate{bit}_n bias{bit} vss sky130_fd_pr__res_xhigh_po_0p35 l=140")
+        add(f"* bit {bit}, {units} unit{'s' if units > 1 else ''}, switch Q above 100 at 3 um a unit")
+        add(mosfet(f"xswitch{bit}", f"plate{bit}_p", f"gate{bit}", f"plate{bit}_n", "vss", "nfet_01v8_lvt", width, 0.15))
+        add(mosfet(f"xtie{bit}_p", f"plate{bit}_p", f"gate{bit}", f"bias{bit}", "vss", "nfet_01v8", 0.42, 0.5))
+        add(mosfet(f"xtie{bit}_n", f"plate{bit}_n", f"gate{bit}", f"bias{bit}", "vss", "nfet_01v8", 0.42, 0.5))
         for unit in range(units):
             tag = f"{bit}_{unit}"
             add(f"xcap{tag}_pa rf_p mid{tag}_p {UNIT_MIM}")

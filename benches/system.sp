@@ -1,0 +1,27 @@
+whole circuit with the search logic, -8 dBm into 60 kOhm, coil +5%, from a discharged rail
+
+.param dbm = -8
+.param coil_scale = 1.05
+.include $ROOT/benches/source.inc
+.include $ROOT/benches/harness.inc
+.include $ROOT/circuit/abbrect.spice
+
+* SEARCH LOGIC
+.model search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/tune_search.vvp"]
+.include $ROOT/benches/search.inc
+xsearch clk rst_n cmp b4 b3 b2 b1 b0 track_a track_b strobe done vrail 0 search logic_high=1.5
+
+* DEVICE AND LOAD
+xdut rf_p rf_n vrail 0 ibias vref clk_in clk rst_n cmp b4 b3 b2 b1 b0 track_a track_b strobe abbrect
+rload vrail 0 60k
+
+.tran 20p 45u 0 50p uic
+.control
+set filetype=binary
+save vrail rst_n b4 b3 b2 b1 b0 done strobe xdut.hold_a xdut.hold_b
+* the search holds its code from here on
+stop when v(done) > 0.75
+run
+write system.raw vrail rst_n b4 b3 b2 b1 b0 done strobe xdut.hold_a xdut.hold_b
+.endc
+.end
