@@ -10,7 +10,7 @@ from spicelib import RawRead
 CARRIER_HZ = 900e6
 WINDOW_PERIODS = 50
 SETTLE_TOLERANCE = 0.005
-FIT_TIME_CONSTANTS = 4
+FIT_SKIP = 0.1
 SOURCE_OHMS = 50.0
 HEADER_LIMIT = 1 << 20
 
@@ -229,7 +229,7 @@ def _fit_exponential(time, values):
 
     # A grid first, so the bounded search starts in the right basin.
     step = time[1] - time[0]
-    grid = np.linspace(math.log(step), math.log(100 * span), 120)
+    grid = np.linspace(math.log(step), math.log(span), 120)
     errors = [solve(point)[1] for point in grid]
     best = int(np.argmin(errors))
     low = grid[max(best - 1, 0)]
@@ -240,26 +240,21 @@ def _fit_exponential(time, values):
 
 
 def settled_final_value(time, rail, frequency=CARRIER_HZ, window=WINDOW_PERIODS,
-                        tolerance=SETTLE_TOLERANCE, time_constants=FIT_TIME_CONSTANTS):
+                        tolerance=SETTLE_TOLERANCE, skip=FIT_SKIP):
     """Fit a + b*exp(-t/tau) to per-period rail means and return a.
 
-    The fit is repeated over the last time_constants * tau of the record until its span stops
-    changing. Raises NotSettled unless the mean of the last window lies within tolerance of a.
+    The fit takes the whole record but its first skip share, where the start-up of the other
+    nodes still shows. A narrower fit on a nearly flat tail follows the clock ripple and can
+    put the final value anywhere, so the record must hold the approach itself. Raises
+    NotSettled unless the mean of the last window lies within tolerance of a.
     """
     centres, means = period_means(time, rail, frequency)
     minimum = 2 * window
-    if len(means) < minimum:
-        raise PowerError(f"record holds {len(means)} whole periods, at least {minimum} needed to fit settling")
-
-    first = 0
-    for _ in range(10):
-        final, _, tau = _fit_exponential(centres[first:], means[first:])
-        span = min(time_constants * tau, centres[-1] - centres[0])
-        start = int(np.searchsorted(centres, centres[-1] - span))
-        start = min(start, len(means) - minimum)
-        if start == first:
-            break
-        first = start
+    first = int(len(means) * skip)
+    if len(means) - first < minimum:
+        raise PowerError(f"record holds {len(means)} whole periods, at least "
+                         f"{int(math.ceil(minimum / (1 - skip)))} needed to fit settling")
+    final, _, tau = _fit_exponential(centres[first:], means[first:])
 
     window_v = float(np.mean(means[-window:]))
     gap = abs(window_v - final) / abs(final) if final != 0 else math.inf

@@ -1,4 +1,4 @@
-rail and peak input at -6 dBm into 200 kOhm, nominal coil, code 16
+carrier on at -6 dBm into 200 kOhm from a discharged rail: peak rail, settled rail and input
 
 .param dbm = -6
 .param coil_scale = 1
@@ -20,14 +20,15 @@ rstrobe strobe_source strobe 1k
 * DEVICE AND LOAD
 xdut rf_p rf_n vrail 0 ibias vref clk_in clk rst_n cmp b4 b3 b2 b1 b0 track_a track_b strobe abbrect
 rload vrail 0 200k
-.ic v(vrail)=1.82
 
-.tran 20p 4u 0 50p uic
+.tran 20p 8u 0 50p uic
 .control
 save vrail rf_p rf_n
 run
-meas tran rail_v avg v(vrail) from=3.9444u to=4u
+meas tran peak_v max v(vrail)
+* last 50 carrier periods
+meas tran rail_v avg v(vrail) from=7.9444u to=8u
 let vdiff = abs(v(rf_p) - v(rf_n))
-meas tran vdiff_peak_v max vdiff from=3u to=4u
+meas tran vdiff_peak_v max vdiff from=7u to=8u
 .endc
 .end
