@@ -15,7 +15,9 @@ xsearch clk rst_n cmp b4 b3 b2 b1 b0 track_a track_b strobe done vrail 0 search 
 xdut rf_p rf_n vrail 0 ibias vref clk_in clk rst_n cmp b4 b3 b2 b1 b0 track_a track_b strobe abbrect
 rload vrail 0 60k
 
-.tran 20p 45u 0 50p uic
+* 22 us takes the search through the rejected first step and two kept down steps,
+* which is what the rows need; the whole search runs to about 40 us at this coil.
+.tran 20p 22u 0 50p uic
 .control
 set filetype=binary
 save vrail rst_n b4 b3 b2 b1 b0 done strobe xdut.hold_a xdut.hold_b

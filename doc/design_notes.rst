@@ -118,3 +118,63 @@ rail_high first started the rail at 1.82 V with every other node at zero. The li
 then had to slew its gate from 0 V at about 0.13 V/us, and the rail rose to 2.15 V. The bench
 now starts from a discharged rail, which is also the surge case, and reads the settled rail at
 8 us (7 us and 10 us differ by 3 mV at typical).
+
+Tank at the cap corners (open)
+------------------------------
+
+At ss_cold and ff_hot the first full sign-off run found the chip dead at -12 dBm: rail_low
+read 0.228 V and 0.147 V, start-up never released, and at -8 dBm the rail at code 16 fell to
+0.32 V and 0.61 V. The large-signal admittance of the tank at code 16 (1.7 V peak, rail held at
+1.35 V) shows why:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt (fF)
+     - ss_cold
+     - ff_hot
+   * - finger capacitor and wires
+     - 76
+     - +26%
+     - -19%
+   * - bank at code 16 (MIM units, switches, drivers)
+     - 53
+     - +10%
+     - -21%
+   * - rectifier
+     - 9.3
+     - -2%
+     - +3%
+   * - whole tank
+     - 138
+     - +18%
+     - -19%
+
+The kit moves the finger capacitor with the cap corner in the same direction as MIM, and by
+more, so the fixed capacitance adds to the MIM shift instead of cancelling it. Only gate
+capacitance moves the other way, by 2 to 4%. Three rectifier sizes were tried on the same
+harness: scaled by 2 and 3 in width and length, the bridge gives 25 and 50 fF that move -3% and
++4.5%, but its efficiency at 1.7 V falls from 55% to 51% and 43%, which costs rail_low its
+margin at typical. The fixed capacitance was left as it is for this first cut, and the corner
+rows are in the pending list with their figures. Replacing the finger capacitor by MOS
+capacitance would bring the whole-tank shift to about +4% and -9%, still well outside the 2%
+that the mid-code rows need.
+
+Input peak at -6 dBm (open)
+---------------------------
+
+At -6 dBm into 200 kOhm the limiter holds the rail at 1.824 V, but the bridge then carries the
+shunt current in short pulses and each device drops about 0.38 V, so the peak differential
+input is 2.586 V against the 1.95 V that a 1.8 V device may see. Wider bridge devices lower the
+drop but lose efficiency at -12 dBm through crossover current. A shunt across rf_p and rf_n
+driven from the limiter's gate would take the excess power before it reaches the bridge; it is
+not built yet.
+
+Rail dip at a carry step
+------------------------
+
+In the power-up run the rail dips by about 150 mV for under a microsecond when the code goes
+from 17 to 15 and every switch changes. It recovers before the step's sample is taken, and it
+stays above the reset's falling threshold of 1.0 V at -8 dBm. The cause was not traced in this
+cut.

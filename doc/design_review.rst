@@ -93,8 +93,9 @@ Second review
      - A 2% resonance shift already costs rail_low_power its margin, and the corner shifts of
        the kit's capacitors can't cancel.
      - serious
-     - Held. Both MIM and the finger capacitor rise with the cap corner. Still open, listed in
-       the pending list with its figures.
+     - Held. The whole tank at code 16 moves by +18% at ss_cold and -19% at ff_hot, because
+       the finger capacitor (+26%, -19%) moves with the bank's MIM. Still open, and every row
+       it fails is listed in the pending list with its figures.
      - rail_low and pce.best_code at ss_cold and ff_hot
    * - S2
      - The system bench passes whatever the comparator says: a stuck comparator still makes

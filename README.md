@@ -23,7 +23,43 @@ so the tag keeps its read range when the antenna is detuned.
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic (no layout is drawn yet) with estimated wire loads, run by
+`signoff run signoff/abbrect.toml` on 2026-12-24 (the run that CI repeats), except where a
+`signoff sim` run is named. No figure comes from the model, which is not built yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| pce (-8 dBm, 60 kOhm, best code) | >= 20% | 25.3% (code 15) | rail collapses, run does not settle | rail collapses, run does not settle | pending |
+| pce_typical (stretch) | >= 30% | 25.3% | | | stretch, not met |
+| rail_mid_code | >= 1.3 V | 1.539 V | not measured | not measured | pending |
+| best_code (project) | 14 to 18 | 15 | not measured | not measured | pending |
+| rail_low_power (-12 dBm, 200 kOhm) | >= 1.3 V | 1.336 V | 0.228 V | 0.147 V | pending |
+| rail_high_power (-6 dBm, 200 kOhm) | 1.75 to 1.95 V | 1.824 V | 1.120 V | 1.253 V | pending |
+| surge_peak (project) | <= 1.95 V | 1.838 V | 1.121 V | 1.254 V | met |
+| input_peak (project) | <= 1.95 V | 2.586 V | 1.472 V | 1.621 V | pending |
+| startup | <= 20 us | 2.35 us | no release | no release | pending |
+| reset_release | 1.05 to 1.25 V | 1.133 to 1.154 V | 1.140 to 1.160 V | 1.126 to 1.148 V | met |
+| reset_release_mismatch (20 samples) | 1.05 to 1.25 V | 1.120 to 1.173 V | | | met |
+| clamp_mismatch (20 samples) | 1.75 to 1.95 V | 1.808 to 1.847 V | | | met |
+| limiter_stability | >= 45 deg | 88.2 deg | 87.8 deg | 88.9 deg | met |
+| idle_current | <= 2 uA | 0.663 uA | | | met |
+| comparator_offset (sigma, 30 samples) | <= 6 mV | 2.6 mV | 2.5 mV | 2.9 mV | met |
+| system_rail (with logic, coil +5%) | >= 1.3 V | 1.536 V | | | met |
+| system_search | >= 2 steps | 8 | | | met |
+| search_first_step (project) | 1 | 1 | | | met |
+| search_gains (project) | >= 2 | 6 | | | met |
+| model, calibration, logic and flow rows | | | | | not built, pending |
+
+The system figures come from `signoff sim signoff/abbrect.toml system --corner tt` with the run
+at 45 us (whole search, release at 1.155 V, codes 16, 17, 15, 14, 13, 12, 11, 10, 9); the bench
+now stops at 22 us, after the second kept down step.
+
+At ss_cold and ff_hot the mid-code tank moves by +18% and -19%. The finger capacitor that holds
+the fixed tank capacitance moves by +26% and -19% with the cap corner, more than MIM, and the
+bank's MIM moves the same way, so nothing cancels. The chip does not start at -12 dBm at those
+corners. This is the next piece of work, and every row that it fails is in `signoff/pending`.
+
+![Power-up and search at typical](doc/system_tt.png)
 
 ## Commands
 
@@ -66,7 +102,29 @@ bank's 16 units are the only MIM across the input at code 16.
 
 ## Benches
 
-BENCH_TABLE
+Each bench runs at tt, ss_cold and ff_hot unless its row names fewer corners. CPU times
+are for one run on one thread of this machine.
+
+| Bench | Kind | Conditions | Figures | CPU a run |
+|---|---|---|---|---|
+| pce | command (`python3 -m abbrect.pce`) | top, -8 dBm, 60 kOhm, code 16 then a climb over codes, 3 us a run | pce_pct, rail_mid_v, best_code, absorbed_uw | about 4 min a code, 20 min at tt |
+| rail_low | deck | -12 dBm, 200 kOhm, code 16, rail started at 1.35 V, 6 us | rail_v | 5 min |
+| rail_high | deck | -6 dBm, 200 kOhm, code 16, from 0 V, 8 us | rail_v, vdiff_peak_v, peak_v | 7.5 min |
+| startup | deck | -12 dBm, 200 kOhm, from 0 V, stops at release (20 us at most) | release_us | 2.5 min at tt, 18 min without release |
+| system | deck with d_cosim and post (`python3 -m abbrect.system`) | top with the logic, -8 dBm, 60 kOhm, coil +5%, from 0 V, 22 us | rail_v, release_v, code_steps, first_up_rejected, down_steps_gained | 27 min (45 us took 55 min) |
+| clamp | deck | limiter, bias, reservoir at 5 and 150 uA | rail_v | 1.5 s |
+| loop | deck | limiter loop broken at the OTA input, .ac | pm_deg | under 1 s |
+| por | deck | rail ramps of 10 and 100 us | release_v | 6 s |
+| offset | deck | hold and comparator at 1.4 V, ramped step | offset_mv | 8 s |
+| iq | deck | por, comparator, hold, limiter and bias at 1.5 V, clock running | iq_ua | 7.5 s |
+
+The whole top simulates at 50 to 75 s of CPU a microsecond at a 50 ps step, against 4 s for
+the bridge alone. The CI wall time is in the closing section below.
+
+## CI
+
+`.ci/run` installs make, patch and the Python packages, checks that ngspice, Icarus and
+signoff are on the PATH, and runs `make check`. CI_TIME
 
 ## Notes
 
