@@ -153,8 +153,8 @@ read 0.228 V and 0.147 V, start-up never released, and at -8 dBm the rail at cod
 
 The kit moves the finger capacitor with the cap corner in the same direction as MIM, and by
 more, so the fixed capacitance adds to the MIM shift instead of cancelling it. Only gate
-capacitance moves the other way, by 2 to 4%. Three rectifier sizes were tried on the same
-harness: scaled by 2 and 3 in width and length, the bridge gives 25 and 50 fF that move -3% and
+capacitance moves the other way, by 2 to 4%. Two larger rectifier sizes were tried on the same
+harness. Scaled by 2 and 3 in width and length, the bridge gives 25 and 50 fF that move -3% and
 +4.5%, but its efficiency at 1.7 V falls from 55% to 51% and 43%, which costs rail_low its
 margin at typical. The fixed capacitance was left as it is for this first cut, and the corner
 rows are in the pending list with their figures. Replacing the finger capacitor by MOS
