@@ -44,7 +44,8 @@ First review
      - serious
      - abbrect.power fits an exponential to the per-period means and accepts only a last window
        within 0.5% of the fitted final value; pce restarts a run from the fitted value.
-     - tests/test_power.py (rail stopped 3% short is refused); pce
+     - tests/test_power.py (rail stopped 3% short is refused); pce. The pce run started 5%
+       high and 5% low is not run yet and is in the pending list
    * - R5
      - Bank loss left out of the PCE chain.
      - serious
@@ -54,7 +55,7 @@ First review
      - A 100 nA OTA slews too slowly for a power-up at -6 dBm; the rail overshoots.
      - serious
      - Capacitive fast path from the rail onto the shunt gate, drawing nothing at 1.5 V.
-     - surge.peak_v at every corner (project row)
+     - rail_high.peak_v (row surge_peak) at every corner, from a discharged rail
    * - R7
      - Device voltage at the clamp, and open plates swinging outside the rails.
      - serious

@@ -39,20 +39,23 @@ Figures are from the schematic (no layout is drawn yet) with estimated wire load
 | input_peak (project) | <= 1.95 V | 2.586 V | 1.472 V | 1.621 V | pending |
 | startup | <= 20 us | 2.35 us | no release | no release | pending |
 | reset_release | 1.05 to 1.25 V | 1.133 to 1.154 V | 1.140 to 1.160 V | 1.126 to 1.148 V | met |
-| reset_release_mismatch (20 samples) | 1.05 to 1.25 V | 1.120 to 1.173 V | | | met |
+| reset_release_mismatch (20 samples, both ramps) | 1.05 to 1.25 V | 1.120 to 1.173 V | | | met |
 | clamp_mismatch (20 samples) | 1.75 to 1.95 V | 1.808 to 1.847 V | | | met |
-| limiter_stability | >= 45 deg | 88.2 deg | 87.8 deg | 88.9 deg | met |
+| limiter_stability (worst over shunt current) | >= 45 deg | 84.2 deg | 83.5 deg | 84.9 deg | met |
 | idle_current | <= 2 uA | 0.663 uA | | | met |
-| comparator_offset (sigma, 30 samples) | <= 6 mV | 2.6 mV | 2.5 mV | 2.9 mV | met |
-| system_rail (with logic, coil +5%) | >= 1.3 V | 1.536 V | | | met |
-| system_search | >= 2 steps | 8 | | | met |
+| comparator_offset (sigma, 30 samples) | <= 6 mV | 2.63 mV | 2.49 mV | 2.85 mV | met |
+| system_rail (with logic, coil +5%, at 22 us) | >= 1.3 V | 1.483 V | | | met |
+| system_search | >= 2 steps | 4 | | | met |
 | search_first_step (project) | 1 | 1 | | | met |
-| search_gains (project) | >= 2 | 6 | | | met |
+| search_gains (project) | >= 2 | 2 | | | met |
 | model, calibration, logic and flow rows | | | | | not built, pending |
 
-The system figures come from `signoff sim signoff/abbrect.toml system --corner tt` with the run
-at 45 us (whole search, release at 1.155 V, codes 16, 17, 15, 14, 13, 12, 11, 10, 9); the bench
-now stops at 22 us, after the second kept down step.
+In that run the search rejected code 17 (1.300 V against 1.359 V at code 16), then kept 15
+(1.380 V) and 14 (1.441 V), and reset released at 1.155 V. The plot below is from an earlier
+`signoff sim signoff/abbrect.toml system --corner tt` with the stop time at 45 us, which shows
+the whole climb from 16 down to 9 with the rail higher at every kept step. Part of each early
+gain is the rail still charging after release. The bench now stops
+at 22 us, after the second kept down step.
 
 At ss_cold and ff_hot the mid-code tank moves by +18% and -19%. The finger capacitor that holds
 the fixed tank capacitance moves by +26% and -19% with the cap corner, more than MIM, and the
@@ -124,7 +127,10 @@ the bridge alone. The CI wall time is in the closing section below.
 ## CI
 
 `.ci/run` installs make, patch and the Python packages, checks that ngspice, Icarus and
-signoff are on the PATH, and runs `make check`. CI_TIME
+signoff are on the PATH, and runs `make check`. The CI run of this landing took 36 min 43 s of wall time on 8 cores
+(147 min of CPU), ending SIGNOFF OPEN with every failure on the pending list. The planted POR
+fault (`tests/faults/por_tap_low.patch`) was caught: reset_release fails with the tap one
+segment low (1.27 to 1.29 V at typical in a `signoff sim` of a patched copy).
 
 ## Notes
 
