@@ -2,7 +2,9 @@
 * The including deck sets dbm (available power) and coil_scale (1 for the nominal coil).
 
 * NOMINAL COIL
-* Chosen so that code 16 is the best code at typical at -12 dBm into 200 kOhm.
+* Picked from the tank's large-signal admittance at 1.7 V peak, so that code 16 is the
+* best code at typical at -12 dBm into 200 kOhm. No transistor sweep of codes at that
+* level has been run yet; at -8 dBm into 60 kOhm the best code is 15.
 .param carrier = 900e6
 .param coil_nominal = 226n
 .param coil_half = {coil_nominal*coil_scale/2}
