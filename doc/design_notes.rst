@@ -33,7 +33,10 @@ Plate bias resistors
 
 1 MOhm poly resistors from each plate to its bias node took 1.4 uS off the tank at code 0,
 about 2 uW at -12 dBm. They were replaced by small NMOS ties gated with the switch. The ties
-are on while the switch is closed and leave the open plate on leakage only.
+are on while the switch is closed and leave the open plate on leakage only. An open plate
+then settles on its own junctions within a few carrier cycles, swinging from -0.1 to 1.05 V
+at a 1.7 V peak input (code 16, typical, tank harness with the rail held at 1.35 V). The plan
+put open plates at vrail/2; here vmid is reached only through the off tie's leakage.
 
 Auxiliary bridge
 ----------------

@@ -59,8 +59,12 @@ First review
    * - R7
      - Device voltage at the clamp, and open plates swinging outside the rails.
      - serious
-     - Regulation near 1.82 V; open plates biased to vrail/2 through an NMOS pass.
-     - rail_high.vdiff_peak_v at every corner (project row)
+     - Regulation near 1.82 V. An open plate settles on its own junctions within a few
+       carrier cycles and swings from -0.1 to 1.05 V at a 1.7 V peak input, so no junction
+       conducts more than at the edge. An off tie draws it toward vrail/2 only through leakage.
+       The peak input at -6 dBm is still 2.59 V against 1.95 V, so this finding stays open.
+     - rail_high.vdiff_peak_v at every corner (project row, pending); the plate swing was
+       read once on a tank harness outside CI
    * - R8
      - OTA and POR offsets times their divider ratios fill the windows.
      - serious
