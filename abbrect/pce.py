@@ -26,10 +26,7 @@ DECK = """pce run at code {code}
 
 * CODE FROM RAIL-LEVEL LOGIC
 {code_lines}
-rtrack_a track_a 0 1k
-rtrack_b track_b 0 1k
-vstrobe strobe_source 0 pulse(0 1.5 700n 1n 1n 200n 1u)
-rstrobe strobe_source strobe 1k
+.include {root}/benches/search_idle.inc
 
 * DEVICE AND LOAD
 xdut rf_p rf_n vrail 0 ibias vref clk_in clk rst_n cmp b4 b3 b2 b1 b0 track_a track_b strobe abbrect

@@ -12,10 +12,7 @@ rcode3 b3 0 1k
 rcode2 b2 0 1k
 rcode1 b1 0 1k
 rcode0 b0 0 1k
-rtrack_a track_a 0 1k
-rtrack_b track_b 0 1k
-vstrobe strobe_source 0 pulse(0 1.5 700n 1n 1n 200n 1u)
-rstrobe strobe_source strobe 1k
+.include $ROOT/benches/search_idle.inc
 
 * DEVICE AND LOAD
 xdut rf_p rf_n vrail 0 ibias vref clk_in clk rst_n cmp b4 b3 b2 b1 b0 track_a track_b strobe abbrect
