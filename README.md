@@ -127,8 +127,8 @@ the bridge alone. The CI wall time is in the closing section below.
 ## CI
 
 `.ci/run` installs make, patch and the Python packages, checks that ngspice, Icarus and
-signoff are on the PATH, and runs `make check`. The CI run of this landing took 36 min 43 s of wall time on 8 cores
-(147 min of CPU), ending SIGNOFF OPEN with every failure on the pending list. The planted POR
+signoff are on the PATH, and runs `make check`. The CI run of this landing took 33 min 15 s of wall time on 8 cores
+(133 min of CPU), ending SIGNOFF OPEN with every failure on the pending list. The planted POR
 fault (`tests/faults/por_tap_low.patch`) was caught: reset_release fails with the tap one
 segment low (1.27 to 1.29 V at typical in a `signoff sim` of a patched copy).
 
