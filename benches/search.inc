@@ -20,8 +20,8 @@ alogic [logic_clk logic_rst_n logic_cmp]
 + search_logic
 
 * OUTPUT BRIDGE
-* Fixed levels serve because every output drives only gates of rail-powered inverters.
-* vrail carries no current here.
+* Fixed levels serve because the including deck takes every output to the core only through
+* the gates of rail-powered inverters. vrail carries no current here.
 aoutput [logic_b4 logic_b3 logic_b2 logic_b1 logic_b0 logic_track_a logic_track_b logic_strobe logic_done]
 + [%vd(b4 vss) %vd(b3 vss) %vd(b2 vss) %vd(b1 vss) %vd(b0 vss)
 + %vd(track_a vss) %vd(track_b vss) %vd(strobe vss) %vd(done vss)] search_output

@@ -9,7 +9,28 @@ whole circuit with the search logic, -8 dBm into 60 kOhm, coil +5%, from a disch
 * SEARCH LOGIC
 .model search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/tune_search.vvp"]
 .include $ROOT/benches/search.inc
-xsearch clk rst_n cmp b4 b3 b2 b1 b0 track_a track_b strobe done vrail 0 search logic_high=1.5
+xsearch clk rst_n cmp logic_b4 logic_b3 logic_b2 logic_b1 logic_b0 logic_track_a logic_track_b
++ logic_strobe done vrail 0 search logic_high=1.5
+
+* OUTPUT BUFFERS
+* The output bridge drives fixed levels whatever the rail. Each output reaches the core through
+* two inverters on vrail, so that the core sees rail-level inputs, as from logic on the rail.
+xbuffer_b4 logic_b4 b4 vrail 0 rail_buffer
+xbuffer_b3 logic_b3 b3 vrail 0 rail_buffer
+xbuffer_b2 logic_b2 b2 vrail 0 rail_buffer
+xbuffer_b1 logic_b1 b1 vrail 0 rail_buffer
+xbuffer_b0 logic_b0 b0 vrail 0 rail_buffer
+xbuffer_track_a logic_track_a track_a vrail 0 rail_buffer
+xbuffer_track_b logic_track_b track_b vrail 0 rail_buffer
+xbuffer_strobe logic_strobe strobe vrail 0 rail_buffer
+
+* sized as the standard cells' smallest inverter
+.subckt rail_buffer in out vrail vss
+xn1 between in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xp1 between in vrail vrail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 out between vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xp2 out between vrail vrail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
 
 * DEVICE AND LOAD
 xdut rf_p rf_n vrail 0 ibias vref clk_in clk rst_n cmp b4 b3 b2 b1 b0 track_a track_b strobe abbrect
