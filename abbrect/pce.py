@@ -6,7 +6,18 @@ import subprocess
 import sys
 from pathlib import Path
 
-from abbrect.power import NotSettled, PowerError, available_power, measure, pick_best
+import numpy as np
+
+from abbrect.power import (
+    CARRIER_HZ,
+    WINDOW_PERIODS,
+    NotSettled,
+    PowerError,
+    available_power,
+    measure,
+    pick_best,
+    read_traces,
+)
 
 LOAD_OHMS = 60e3
 INPUT_DBM = -8
@@ -14,6 +25,7 @@ MID_CODE = 16
 RUN_US = 3.0
 RESTARTS = 2  # extra runs from the fitted final value when a run has not settled
 SEARCH_RUNS = 10  # bound on the runs of the search over codes
+RAWS = {}  # settled run of each code
 
 DECK = """pce run at code {code}
 .include {header}
@@ -74,14 +86,24 @@ def simulate(folder, code, start_v, tag):
     return raw
 
 
+def input_peak(raw, frequency=CARRIER_HZ, periods=WINDOW_PERIODS):
+    """Largest differential input over the last whole periods of a run."""
+    traces = read_traces(raw, ["v(rf_p)", "v(rf_n)"])
+    time = traces["time"]
+    window = time >= time[-1] - periods / frequency
+    return float(np.max(np.abs(traces["v(rf_p)"][window] - traces["v(rf_n)"][window])))
+
+
 def run_code(folder, code, start_v):
     """Settled result at one code, restarting from the fitted final value when needed."""
     for attempt in range(RESTARTS + 1):
         raw = simulate(folder, code, start_v, f"{code}_{attempt}")
         try:
-            return measure(raw, port_p="v(rf_p)", port_n="v(rf_n)", branch="i(vport)",
-                           rail="v(vrail)", load_ohms=LOAD_OHMS,
-                           available_w=available_power(source_peak(INPUT_DBM)))
+            result = measure(raw, port_p="v(rf_p)", port_n="v(rf_n)", branch="i(vport)",
+                             rail="v(vrail)", load_ohms=LOAD_OHMS,
+                             available_w=available_power(source_peak(INPUT_DBM)))
+            RAWS[code] = raw
+            return result
         except NotSettled as error:
             print(f"code {code}: {error}; restarting from {error.final_v:.4f} V", file=sys.stderr)
             start_v = error.final_v
@@ -126,6 +148,11 @@ def main(argv=None):
         return 1
 
     best = pick_best({code: result.load_w for code, result in results.items()})
+    try:
+        peak = input_peak(RAWS[best])
+    except PowerError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     for code in sorted(results):
         result = results[code]
         print(f"# code {code}: rail {result.rail_v:.4f} V, load {result.load_uw:.2f} uW, "
@@ -134,6 +161,7 @@ def main(argv=None):
     print(f"rail_mid_v = {results[MID_CODE].rail_v:.4f}")
     print(f"best_code = {best}")
     print(f"absorbed_uw = {results[best].absorbed_uw:.3f}")
+    print(f"vdiff_peak_v = {peak:.4f}")
     return 0
 
 

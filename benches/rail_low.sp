@@ -17,13 +17,15 @@ rcode0 b0 0 1k
 * DEVICE AND LOAD
 xdut rf_p rf_n vrail 0 ibias vref clk_in clk rst_n cmp b4 b3 b2 b1 b0 track_a track_b strobe abbrect
 rload vrail 0 200k
-.ic v(vrail)=1.35
+* started near its final value, so the record holds the last part of the approach
+.ic v(vrail)=1.3
 
-.tran 20p 6u 0 50p uic
+* The post fits the approach over the whole record and refuses an unsettled rail.
+.tran 20p 8u 0 50p uic
 .control
-save vrail
+set filetype=binary
+save vrail rf_p rf_n i(vport)
 run
-* last 50 carrier periods
-meas tran rail_v avg v(vrail) from=5.9444u to=6u
+write rail_low.raw vrail rf_p rf_n i(vport)
 .endc
 .end

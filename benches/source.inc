@@ -6,7 +6,7 @@
 * best code at typical at -12 dBm into 200 kOhm. No transistor sweep of codes at that
 * level has been run yet; at -8 dBm into 60 kOhm the best code is 15.
 .param carrier = 900e6
-.param coil_nominal = 226n
+.param coil_nominal = 267n
 .param coil_half = {coil_nominal*coil_scale/2}
 .param coil_loss = {2*3.14159265*carrier*coil_half/30}
 .param source_peak = {sqrt(400*pwr(10, (dbm - 30)/10))}

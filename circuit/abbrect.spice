@@ -2,9 +2,8 @@
 
 * RF INPUT
 xrectifier rf_p rf_n vrail vss rectifier
-xbank rf_p rf_n vrail vss rst_n b4 b3 b2 b1 b0 tuning_bank
-* fixed tank capacitance, finger capacitor so that only the bank's units are MIM
-xfixed rf_p rf_n vss sky130_fd_pr__cap_vpp_11p5x11p7_m1m2_noshield
+xbank rf_p rf_n vrail vss vref rst_n b4 b3 b2 b1 b0 tuning_bank
+xtank rf_p rf_n vref vss tank_capacitor
 
 * RAIL
 xreservoir vrail vss reservoir

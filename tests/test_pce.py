@@ -35,3 +35,21 @@ def test_search_climbs_to_the_peak_either_way(monkeypatch, best):
     results = pce.search(None, 1.6)
     assert max(results, key=lambda code: results[code].load_w) == best
     assert len(visited) == abs(best - 16) + 3  # both neighbours of 16, then one past the peak
+
+
+def test_input_peak_reads_the_differential_swing(tmp_path):
+    import subprocess
+    from pathlib import Path
+
+    deck = Path(__file__).parent / "cases" / "antiphase_port.sp"
+    raw = tmp_path / "port.raw"
+    subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=tmp_path, check=True, capture_output=True)
+    # 0.6 V and 0.2 V peaks in antiphase: 0.8 V across, never the 0.6 V of one side
+    assert pce.input_peak(raw, periods=20) == pytest.approx(0.8, rel=0.01)
+
+
+def test_input_peak_of_a_missing_file_fails(tmp_path):
+    from abbrect.power import PowerError
+
+    with pytest.raises(PowerError):
+        pce.input_peak(tmp_path / "none.raw")
