@@ -14,7 +14,8 @@ vref vref_source 0 0.6
 rref vref_source vref 10k
 
 * LIMITER
-xlim vrail 0 vref nbias limiter
+* no carrier here, so the RF shunt's ports sit on vss
+xlim vrail 0 vref nbias 0 0 limiter
 
 .save v(vrail) v(xlim.tap)
 .tran 20n 80u

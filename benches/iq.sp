@@ -26,7 +26,7 @@ rstrobe strobe_source strobe 1k
 
 * BLOCKS
 xpor vrail 0 vref nbias rst_n por
-xlim vrail 0 vref nbias limiter
+xlim vrail 0 vref nbias 0 0 limiter
 xhold vrail 0 track_a track_b hold_a hold_b sample_hold
 xcompare vrail 0 hold_b hold_a strobe out comparator
 

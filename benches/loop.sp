@@ -20,8 +20,9 @@ rref vref_source vref 10k
 * LIMITER, LOOP BROKEN
 * The core is no listed cell, so signoff does not bring its file in by name.
 * The inductor closes the loop at DC only, and the injection drives the OTA input above a few hertz.
+* The RF shunt's ports sit on vss, so only its gate load is in this loop.
 .include circuit/limiter.spice
-xlim vrail 0 vref nbias tap fb limiter_core
+xlim vrail 0 vref nbias tap fb 0 0 limiter_core
 lbreak tap fb 1e9
 cinject fb inject 1
 vinject inject 0 dc 0 ac 1

@@ -2,11 +2,11 @@
 * The including deck sets dbm (available power) and coil_scale (1 for the nominal coil).
 
 * NOMINAL COIL
-* Picked from the tank's large-signal admittance at 1.7 V peak, so that code 16 is the
-* best code at typical at -12 dBm into 200 kOhm. No transistor sweep of codes at that
-* level has been run yet; at -8 dBm into 60 kOhm the best code is 15.
+* Picked on the whole top at typical, -12 dBm into 200 kOhm: a coil sweep at code 16 and a code
+* sweep put the rail's peak at code 16 with 284 nH, which resonates with the mid-code tank
+* near 903 MHz (design notes, "Bridge and coil").
 .param carrier = 900e6
-.param coil_nominal = 267n
+.param coil_nominal = 284n
 .param coil_half = {coil_nominal*coil_scale/2}
 .param coil_loss = {2*3.14159265*carrier*coil_half/30}
 .param source_peak = {sqrt(400*pwr(10, (dbm - 30)/10))}

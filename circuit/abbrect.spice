@@ -8,7 +8,7 @@ xtank rf_p rf_n vref vss tank_capacitor
 * RAIL
 xreservoir vrail vss reservoir
 xbias vrail vss ibias nbias bias
-xlimiter vrail vss vref nbias limiter
+xlimiter vrail vss vref nbias rf_p rf_n limiter
 xpor vrail vss vref nbias rst_n por
 
 * SEARCH FRONT END

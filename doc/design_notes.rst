@@ -122,13 +122,53 @@ then had to slew its gate from 0 V at about 0.13 V/us, and the rail rose to 2.15
 now starts from a discharged rail, which is also the surge case, and reads the settled rail at
 8 us (7 us and 10 us differ by 3 mV at typical).
 
-Tank at the cap corners (open)
-------------------------------
+Tank at the cap corners
+-----------------------
 
 At ss_cold and ff_hot the first full sign-off run found the chip dead at -12 dBm: rail_low
 read 0.228 V and 0.147 V, start-up never released, and at -8 dBm the rail at code 16 fell to
-0.32 V and 0.61 V. The large-signal admittance of the tank at code 16 (1.7 V peak, rail held at
-1.35 V) shows why:
+0.32 V and 0.61 V. The tank at code 16 moved by +18% and -19%: the finger capacitor that held
+the fixed part moved by +26% and -19% with the cap corner and the bank's MIM by +10% and -21%,
+in the same direction, so nothing cancelled.
+
+The fixed part is now its own cell, ``tank_capacitor``: on each side a large MIM blocks the
+input's DC and feeds the gates of native thick-oxide NMOS, whose gate is clamped near vref at
+its lowest point and so stays in strong inversion over the whole cycle. The gate takes about
+nine tenths of the swing, so the MIM's corner reaches the tank at a tenth of its weight, and
+inversion capacitance follows only the oxide thickness. The kit's BSIM4 cards carry no gate or
+channel resistance, so an estimate (3.6 kOhm a square over the swing, distributed along a
+channel contacted at both ends, and the poly fingers) stands beside the devices as a kit poly
+resistor.
+
+The bank's MIM weight at mid code was cut by splitting it in two halves (``tuning_bank``,
+typed out by ``scripts/gen_tuning_bank.py``). Below code 16 the code is counted by "gate
+units", each a 5.5 x 5.5 um MIM feeding native gate capacitance like the fixed part; all of
+them are closed at code 16. From 16 up it is counted by "MIM units", two 2.1 x 2.1 um MIMs in
+series on each side, which are all open at code 16. At mid code the only MIM that carries
+the swing is therefore in series with gate capacitance. Each gate unit's switch is a native
+device (normally on, so the tank sits at code 16 from the first carrier cycle without any
+drive, which replaced the auxiliary bridge) beside a low-VT switch; an open gate group is
+lifted by a low-VT follower from the rail and held by clamp diodes, so the native switch stays
+off and no plate peaks over 1.95 V.
+
+Four flat units were tried first and dropped, each in series with the unit's MIM, on the same
+tank harness (1.7 V peak, rail held at 1.35 V):
+
+- a thick-oxide g5v0d10v5 NMOS as a series capacitor: with 3 x 3 um MIMs and 4 um of gate a
+  unit, one code was 0.9 fF; with 4 x 4 um MIMs and 6 um, 1.46 fF a code but 110 fF for the
+  bank, because the open plates' junctions kept most of the capacitance of an open unit;
+- a native nfet_03v3_nvt in the same place: 1.1 fF a code, and the bank still moved by 3 to 4%
+  at the corners;
+- a thin low-VT NMOS: 1.0 fF a code, +3.7% and -5.1% at the corners;
+- MIM only: the bank moves by +-15%, the whole tank by +-7%.
+
+Thin-oxide MOS can't stay in strong inversion across a rail-to-rail swing within the 1.95 V that
+its oxide may see, which is why the gate units use the native thick-oxide device.
+
+Each part of the tank at code 16, at the -12 dBm operating amplitude (1.7 V peak differential,
+rail held at 1.35 V), from the admittance harness's fundamental current after 900 carrier
+periods for the bank and the whole tank (the open plates drift for about a microsecond) and 60
+for the others. ss_low is slow transistors with low capacitance, ff_high fast with high:
 
 .. list-table::
    :header-rows: 1
@@ -137,47 +177,170 @@ read 0.228 V and 0.147 V, start-up never released, and at -8 dBm the rail at cod
      - tt (fF)
      - ss_cold
      - ff_hot
-   * - finger capacitor and wires
-     - 76
-     - +26%
-     - -19%
-   * - bank at code 16 (MIM units, switches, drivers)
-     - 53
-     - +10%
-     - -21%
-   * - rectifier
-     - 9.3
-     - -2%
-     - +3%
-   * - whole tank
-     - 138
-     - +18%
-     - -19%
+     - ss_low
+     - ff_high
+   * - tank_capacitor
+     - 30.5
+     - -0.7%
+     - +0.2%
+     - -3.1%
+     - +2.9%
+   * - tuning_bank at code 16
+     - 62.1
+     - +2.2%
+     - -2.7%
+     - -2.7%
+     - +1.7%
+   * - RF shunt (off, gate at 0.15 V)
+     - 3.8
+     - +7.6%
+     - -8.4%
+     - +7.6%
+     - -8.4%
+   * - rectifier (rail held at 1.35 V)
+     - 9.7
+     - -3.4%
+     - +5.2%
+     - -3.4%
+     - +5.2%
+   * - whole tank at code 16 (with 5 fF of wire a side)
+     - 108.8
+     - +1.1%
+     - -1.4%
+     - -2.4%
+     - +1.9%
 
-The kit moves the finger capacitor with the cap corner in the same direction as MIM, and by
-more, so the fixed capacitance adds to the MIM shift instead of cancelling it. Only gate
-capacitance moves the other way, by 2 to 4%. Two larger rectifier sizes were tried on the same
-harness. Scaled by 2 and 3 in width and length, the bridge gives 25 and 50 fF that move -3% and
-+4.5%, but its efficiency at 1.7 V falls from 55% to 51% and 43%, which costs rail_low its
-margin at typical. The fixed capacitance was left as it is for this first cut, and the corner
-rows are in the pending list with their figures. Replacing the finger capacitor by MOS
-capacitance would bring the whole-tank shift to about +4% and -9%, still well outside the 2%
-that the mid-code rows need.
+The conductance across the port at code 16 is about 0.9 uS for ``tank_capacitor`` (at most
+2 uS was allowed) and 4.0 uS at tt for the bank (3.8 uS at ss_cold, 4.9 uS at ff_hot, 7.5 uS at
+ff_high), most of it in the open MIM units' junctions and the switches' channels.
 
-Input peak at -6 dBm (open)
----------------------------
+Bridge and coil
+---------------
 
-At -6 dBm into 200 kOhm the limiter holds the rail at 1.824 V, but the bridge then carries the
-shunt current in short pulses and each device drops about 0.38 V, so the peak differential
-input is 2.586 V against the 1.95 V that a 1.8 V device may see. Wider bridge devices lower the
-drop but lose efficiency at -12 dBm through crossover current. A shunt across rf_p and rf_n
-driven from the limiter's gate would take the excess power before it reaches the bridge; it is
-not built yet.
+The bridge's drop sets the voltage that each bridge device sees between gate and drain: the
+peak differential input is the rail plus the NMOS drop plus the PMOS drop. At -8 dBm into
+60 kOhm the first cut (NMOS 0.5/0.5 and PMOS 1/0.5 a half) read 2.20 V on a 1.55 V rail.
+Three bridge sizings were carried to the top, each with the coil swept at -12 dBm into
+200 kOhm, typical (standalone runs of the rail_low deck with the coil scaled, figures from the
+rail_low post, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bridge (a half, W/L um)
+     - Coil (nH)
+     - rail_low tt
+     - rail_low ff_hot
+     - Port conductance tt
+   * - NMOS lvt 0.5/0.15, PMOS 3/0.75
+     - 266, 270, 274, 278
+     - 1.336, 1.342, 1.329, 1.303
+     - 1.282 (270)
+     - 19.8 uS
+   * - NMOS lvt 0.5/0.5, PMOS 1/0.5 (first cut)
+     - 284, 292, 300
+     - 1.313, 1.373, 1.332
+     - 1.318 (292)
+     - 15.9 uS
+   * - NMOS lvt 0.5/0.15, PMOS 1/0.5
+     - 284, 292
+     - 1.217, 1.293
+     -
+     - 19.8 uS
+   * - NMOS lvt 0.5/0.5, PMOS 2/0.5 (adopted)
+     - 288
+     - 1.384
+     - 1.347
+     - 16.4 uS
+
+A bridge harness with an ideal tank tuned for each size (outside CI, about sixty sizings at
+tt, ss_cold and ff_hot) had ranked the short low-VT NMOS first; on the whole top, with the
+bank's and the fixed part's loss and the coil fixed, the short NMOS's crossover conductance
+cost 0.03 to 0.08 V of rail at -12 dBm. Low-VT PMOS (2/0.35 a half) read 1.08 V on the same
+harness, from crossover current through both pairs. The adopted bridge keeps the first cut's
+NMOS and doubles the PMOS, which is nearly off at vrail/2. The nominal coil is 288 nH.
+
+Input peak (open)
+-----------------
+
+The peak differential input is the voltage between gate and drain of every bridge device, and
+the project rows input_peak (-6 dBm into 200 kOhm) and input_peak_8dbm (-8 dBm into 60 kOhm, at
+the best code) hold it to 1.95 V. Neither is met; both stay in the pending list with their
+figures. The peak is the rail plus the two conduction drops. The drops come from pulse
+currents well above the average, because the bridge conducts only near the crest, so each
+drop falls only as about the two-thirds power of the on-resistance.
+
+Three recorded attempts, each run at tt, ss_cold and ff_hot:
+
+1. First cut, no RF shunt: 2.586 V at -6 dBm at typical (CI run of the first cut), and 2.20 V
+   at -8 dBm. The limiter's shunt draws its current through the bridge, so each device drops
+   about 0.38 V at -6 dBm.
+2. RF shunt (NMOS across rf_p and rf_n on the limiter's gate, 10 um and then 5 um a side)
+   with a low-drop bridge (NMOS low-VT 0.5/0.15, PMOS 3/0.75 a half), on a bridge harness with
+   the limiter: 2.27 to 2.31 V (10 um) and 2.30 to 2.34 V (5 um) at -6 dBm, 2.07 to 2.14 V at
+   -8 dBm. The shunt takes the limiter's excess at the input (the rail shunt's current falls
+   from about 30 uA to 8 to 12 uA), but the bridge still carries the load and the crest
+   pulses. On the whole top the same bridge cost rail_low 0.03 to 0.08 V (table above).
+3. Adopted bridge (PMOS doubled) with the 5 um RF shunt on the whole top: @IP3@
+
+On the harness, the sizings that bring the -8 dBm peak under 1.95 V at ss_cold (for example
+NMOS 1/0.15 with PMOS 8/0.75 a half, 1.90 V) read 1.31 V at -12 dBm at ff_hot with an ideal
+tank. The first-cut bridge read 1.367 V on that harness and 1.289 V on the whole top (CI run
+of the flat tank), so the estimate for the top is near 1.24 V, under rail_low_power's 1.3 V;
+it was not run on the top. At -6 dBm the
+rail must stay at 1.75 V or more (rail_high_power), so the two drops together would have to be
+under 0.2 V at about 10 uA of load current, three to four times less on-resistance than the
+adopted bridge, with the crossover loss that goes with it. Within this topology and the
+1.8 V devices the row is out of reach; a bridge of thick-oxide devices (5 V gate oxide) would
+stand the peak but starts at about twice the threshold, and was not tried.
 
 Rail dip at a carry step
 ------------------------
 
-In the power-up run the rail dips by about 150 mV for under a microsecond when the code goes
-from 17 to 15 and every switch changes. It recovers before the step's sample is taken, and it
-stays above the reset's falling threshold of 1.0 V at -8 dBm. The cause was not traced in this
-cut.
+In the first cut's power-up run the rail dipped by about 150 mV for under a microsecond when
+the code went from 17 to 15, because in a plain binary bank that step moves every switch: 16
+units open and 15 close at once, and each closing switch joins plates that had drifted apart
+on their junctions. In the segmented bank the same step opens the one extra gate unit and the
+one-unit MIM group, and the gate units for 15 were already closed at 17, so only two groups
+switch. The first cut's dip was not traced further, because that bank no longer exists.
+
+The step was run once at -12 dBm into 200 kOhm, typical, with the code changed from 17 to 15
+at 8 us through rail-level sources with 10 ns edges (``benches/carry_step.sp``, a standalone
+run outside CI, schematic, with the 288 nH coil used before the nominal coil moved to 284 nH):
+the rail read 1.347 V over the last microsecond at code 17, fell to 1.342 V 30 ns after the
+step, and read 1.402 V at code 15 five microseconds later. rst_n stayed at the rail (lowest
+1.342 V). The reset's falling threshold is 0.99 V (por bench), so the dip of 5 mV is far from
+it.
+
+Reset high at a low rail
+------------------------
+
+In the first cut's power-up run rst_n followed the rail to about 0.4 V at carrier on, before
+the reset's comparator could pull it down, and logic on that rail reads such a level as high.
+A low-VT pull-down (4/0.5 um) now holds rst_n from a 0.5 V rail, with a 7 x 7 um MIM from rst_n
+to ground that keeps it low through the first edge, a low-VT first inverter (0.42/1 um) and a
+larger hold capacitor. The reset's divider is three long segments (900, 600 and 200 um), which
+also halved the por bench's CPU time. The por bench prints low_ratio, the highest rst_n over
+the rail from a 0.5 V rail up to release on both ramps: at most 4e-4 at every corner, against
+0.2 (project row reset_low_rail).
+
+Native start switch too narrow
+------------------------------
+
+After the auxiliary bridge was removed, the bank's gate units were closed at power-up by a
+native switch of 1 um a unit beside a 3 um low-VT switch. From a discharged rail the low-VT
+switch has no drive, and the narrow native switch put about 30 uS more across the port (57 uS
+against 26 uS at a 0.1 V rail, 0.9 V peak input, tank harness): the start-up run at typical
+stalled with the rail at 0.29 V after 6 us and the input at 0.9 V peak. At 3 um a unit the
+power-up conductance is back to 25 to 30 uS, the tank at code 16 is unchanged (108.75 fF),
+and start-up releases in 2.2 us at typical.
+
+Tank recentred after the bridge grew
+------------------------------------
+
+The low-drop bridge of the second input-peak attempt (about 6 fF more) and the RF shunt
+(3.8 fF) moved the mid-code tank from 117 fF
+to 126.5 fF, and rail_low fell to 0.94 V at typical with the 267 nH coil then in use, because
+the tank resonated at 866 MHz. The fixed part went from six to four native devices a side
+(46 fF to 30.5 fF), which also brings one code of the lower half to more than 1.3% of the tank,
+and the coil was picked again.

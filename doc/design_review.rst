@@ -21,16 +21,18 @@ First review
      - Power-up from 0 V at -12 dBm into 200 kOhm with rail-powered bank drivers: every switch
        open, the tank resonates about 15% high and the rail stalls near 0.5 V.
      - fatal
-     - The bank drivers run from an auxiliary bridge on rf_p and rf_n with 0.5 pF of storage
-       and a three-diode clamp, and force code 16 while rst_n is low.
+     - The units that are closed at code 16 have native switches, which are on with no drive,
+       so code 16 is in place from the first carrier cycle; the drivers run from the rail and
+       force code 16 while rst_n is low. (The first cut's auxiliary bridge was removed with
+       the third review's tank.)
      - startup at every corner; system
    * - R2
      - MIM and junction corners move the mid-code tank several percent, so rail_low_power fails
        at ss_cold and ff_hot.
      - fatal
-     - The fixed tank capacitance is a finger (vpp) capacitor, the bank's 16 units are the only
-       MIM at mid code. The kit moves the finger capacitor with the cap corner in the same
-       direction as MIM, so the shifts add rather than cancel (see case S1).
+     - First cut: a finger (vpp) capacitor, which moved with MIM (case S1). Now the fixed part
+       and the units closed at code 16 are native gate capacitance behind MIM, and the units
+       open at code 16 are MIM (finding C1).
      - rail_low, pce.best_code and startup at ss_cold and ff_hot
    * - R3
      - Coil matched at one point only; rail near 1.24 V at -12 dBm into 200 kOhm.
@@ -98,9 +100,9 @@ Second review
      - A 2% resonance shift already costs rail_low_power its margin, and the corner shifts of
        the kit's capacitors can't cancel.
      - serious
-     - Held. The whole tank at code 16 moves by +18% at ss_cold and -19% at ff_hot, because
-       the finger capacitor (+26%, -19%) moves with the bank's MIM. Still open, and every row
-       it fails is listed in the pending list with its figures.
+     - Held. The first cut's tank at code 16 moved by +18% at ss_cold and -19% at ff_hot,
+       because the finger capacitor (+26%, -19%) moved with the bank's MIM. Closed by the flat
+       tank of finding C1.
      - rail_low and pce.best_code at ss_cold and ff_hot
    * - S2
      - The system bench passes whatever the comparator says: a stuck comparator still makes
@@ -116,3 +118,79 @@ Second review
      - Not built yet. The logic has INIT_WAIT and SETTLE parameters; calibration at -12 dBm into
        200 kOhm belongs to the model bench.
      - listed in the pending list with the model bench
+
+Third review
+------------
+
+The third reading took the first full sign-off run at three corners, found the tank's corner
+shift and the bridge's overstress, and added the findings below. The fixes and the runs that
+cover them are this project's; the figures they quote are in the design notes and the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Compensating MIM's corner with near-threshold MOS capacitance or lossy finger
+       capacitance adds several microsiemens across the port and costs rail_low its margin.
+     - fatal
+     - ``tank_capacitor``: native gate capacitance held in strong inversion behind a MIM,
+       with a hand estimate of its channel resistance as a kit poly resistor (about 0.9 uS at
+       code 16). The bank's MIM weight at mid code is cut by gate units below code 16 and
+       MIM units above it. No near-threshold MOS or varactor is used.
+     - project row tank_resonance at every corner; rail_low at every corner; the tank table
+       in the design notes
+   * - C2
+     - The bridge's drop overstresses its devices at -8 dBm as well as at -6 dBm.
+     - fatal
+     - The PMOS are twice as wide, and an RF shunt across rf_p and rf_n, on the limiter's
+       gate, takes the excess at -6 dBm. Wider or shorter bridge devices that bring the drop
+       within budget cost rail_low through crossover current (three sizings on the top, about
+       sixty on a harness). Still open, with its best figures in the pending list.
+     - project rows input_peak and input_peak_8dbm at every corner (pending)
+   * - C3
+     - A compensated tank fails at the crossings of transistor and capacitor corners.
+     - serious
+     - The tank's parts move by 3% or less at the crossings (tank table). The crossing runs of
+       rail_low, startup and rail_high were made once outside CI.
+     - the crossing table in the design notes and the README
+   * - C4
+     - CI's CPU time.
+     - serious
+     - Each bench's CPU is measured and recorded; the limiter's divider is two long
+       segments and the reset's three; rail_low stops at 8 us.
+     - CI's CPU-minutes in the README
+   * - C5
+     - Settling sized at 200 kOhm breaks the 40-cycle stretch row.
+     - serious (stretch row)
+     - Not built yet: it belongs to the model bench.
+     - calibration_200k in the pending list
+   * - L1
+     - rail_low read an unsettled rail, because the open plates drift for about 10 us.
+     - serious
+     - The rail_low bench starts the rail at 1.3 V and runs 8 us, and its post step
+       (``abbrect.rail_low``) applies the same exponential settling test as pce and refuses an
+       unsettled rail.
+     - rail_low at every corner; tests/test_rail_low.py
+   * - L2
+     - The logic drove the core from fixed levels, above the rail at power-up.
+     - minor
+     - The system bench passes the logic's outputs through rail-powered inverters.
+     - system at typical
+   * - L3
+     - rst_n followed the rail to about 0.4 V at carrier on.
+     - serious
+     - A low-VT pull-down holds rst_n from a 0.5 V rail, with a MIM on rst_n and a
+       three-segment divider (design notes).
+     - project row reset_low_rail (por.low_ratio) at every corner
+   * - L4
+     - The rail dipped by about 150 mV at the carry step from code 17 to 15.
+     - serious
+     - Traced and measured once at -12 dBm into 200 kOhm against the reset's falling
+       threshold (design notes, "Rail dip at a carry step").
+     - benches/carry_step.sp, run once outside CI

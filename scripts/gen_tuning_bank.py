@@ -10,7 +10,9 @@ GATE_MIM = "sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5"
 GATE_MODEL = "nfet_03v3_nvt"
 GATE_W = 4
 GATE_L = 0.5
-GATE_SWITCH_W = 4
+GATE_START_W = 3
+GATE_SWITCH_W = 3
+LIFT_W = 0.5
 
 # UPPER HALF, MIM UNITS
 # Two MIMs in series on each side. These units are all open at code 16.
@@ -66,23 +68,27 @@ def main():
     add("* bias has built up. The kit's cards carry no gate or channel resistance: 3.6 kOhm a")
     add("* square (model, tt, over the swing) over 0.5/(12 x 4 um) and two 2 um poly fingers")
     add("* contacted at both ends come to about 45 Ohm a unit, added a group at a time.")
-    add("* The switch is native, so these units are closed while the rail is still at 0 V and")
-    add("* the tank starts near its code-16 tuning. To open a group its plates are lifted to")
-    add("* one diode below the rail, which holds the native switch at -1 V or less.")
-    add("* Thick oxide on the plates, because an open plate swings up to about 2.7 V.")
+    add("* The native switch closes these units while the rail is still at 0 V, so the tank starts")
+    add("* near its code-16 tuning. At 3 um a unit it holds the power-up port conductance near the")
+    add("* bridge's own (at 1 um it added 30 uS and the rail stalled near 0.3 V); a low-VT switch")
+    add("* beside it shares the current once the drivers are up. To open a group its plates are")
+    add("* lifted to two drops below the rail, which holds the native switch at -0.5 V or less and")
+    add("* keeps an open plate's peak under 1.95 V.")
     groups = [(f"gate{bit}", f"gate{bit}_off", 1 << bit) for bit in range(4)] + [("upper", "upper_n", 1)]
     for index, (control, control_off, units) in enumerate(groups):
         tag = f"g{index}"
         add(f"* gate group {index}, {units} unit{'s' if units > 1 else ''}, closed by {control}")
         if control_off != "upper_n":
             inverter(add, control_off, control)
-        add(mosfet(f"xswitch_{tag}", f"plate_{tag}_p", control, f"plate_{tag}_n", "vss", "nfet_03v3_nvt",
-                   GATE_SWITCH_W * units, 0.5, 0.5, units))
+        add(mosfet(f"xstart_{tag}", f"plate_{tag}_p", control, f"plate_{tag}_n", "vss", "nfet_03v3_nvt",
+                   GATE_START_W * units, 0.5, 0.5, units))
+        add(mosfet(f"xswitch_{tag}", f"plate_{tag}_p", control, f"plate_{tag}_n", "vss", "nfet_01v8_lvt",
+                   GATE_SWITCH_W * units, 0.15))
+        add(mosfet(f"xlift_{tag}", "vrail", control_off, f"lift_{tag}", "vss", "nfet_01v8_lvt", LIFT_W * units, 0.15))
         for side in ("p", "n"):
-            add(mosfet(f"xtie_{tag}_{side}", f"plate_{tag}_{side}", control, "vss", "vss", "nfet_g5v0d10v5",
-                       0.42, 0.5))
-            add(mosfet(f"xlift_{tag}_{side}", control_off, control_off, f"plate_{tag}_{side}", "vss",
-                       "nfet_01v8_lvt", 0.42, 0.15))
+            add(mosfet(f"xtie_{tag}_{side}", f"plate_{tag}_{side}", control, "vss", "vss", "nfet_01v8", 0.42, 0.5))
+            add(mosfet(f"xclamp_{tag}_{side}", f"lift_{tag}", f"lift_{tag}", f"plate_{tag}_{side}", "vss",
+                       "nfet_01v8_lvt", LIFT_W * units, 0.15))
             add(mosfet(f"xhold_{tag}_{side}", "vref", "vref", f"top_{tag}_{side}", "vss", "nfet_01v8_lvt",
                        0.42, 0.15))
             for unit in range(units):

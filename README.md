@@ -88,10 +88,11 @@ pending list, `signoff/pending`, which `make check` prints first.
 |---|---|---|
 | abbrect | circuit/abbrect.spice | rf_p rf_n vrail vss ibias vref clk_in clk rst_n cmp b4 b3 b2 b1 b0 track_a track_b strobe |
 | rectifier | circuit/rectifier.spice | rf_p rf_n vrail vss |
-| tuning_bank | circuit/tuning_bank.spice (typed out by scripts/gen_tuning_bank.py) | rf_p rf_n vrail vss rst_n b4 b3 b2 b1 b0 |
+| tuning_bank | circuit/tuning_bank.spice (typed out by scripts/gen_tuning_bank.py) | rf_p rf_n vrail vss vref rst_n b4 b3 b2 b1 b0 |
+| tank_capacitor | circuit/tank_capacitor.spice | rf_p rf_n vref vss |
 | sample_hold | circuit/sample_hold.spice | vrail vss track_a track_b hold_a hold_b |
 | comparator | circuit/comparator.spice | vrail vss inp inn strobe out |
-| limiter | circuit/limiter.spice | vrail vss vref nbias |
+| limiter | circuit/limiter.spice | vrail vss vref nbias rf_p rf_n |
 | por | circuit/por.spice | vrail vss vref nbias rst_n |
 | bias | circuit/bias.spice | vrail vss ibias nbias |
 | reservoir | circuit/reservoir.spice | vrail vss |
@@ -99,9 +100,11 @@ pending list, `signoff/pending`, which `make check` prints first.
 
 The bench supplies the 1 MHz clock (1 kOhm, 1 ns edges), the 0.6 V reference (10 kOhm) and the
 100 nA bias (100 MOhm). Every RF bench drives the top from a floating 50 Ohm differential sine
-through two coil halves with Q = 30 (`benches/source.inc`). The nominal coil is 226 nH in all.
-The fixed tank capacitance is one finger capacitor (cap_vpp_11p5x11p7_m1m2_noshield), so the
-bank's 16 units are the only MIM across the input at code 16.
+through two coil halves with Q = 30 (`benches/source.inc`). The nominal coil is 288 nH in all.
+The tank is the bridge, `tank_capacitor` (native gate capacitance behind MIM, about 30 fF) and
+the bank (about 62 fF at code 16). Below code 16 the bank counts with gate units (MIM in
+series with native gate capacitance), from 16 up with MIM units, so at mid code no MIM carries
+the swing on its own and the tank moves by about 1% at ss_cold and ff_hot.
 
 ## Benches
 
