@@ -25,8 +25,8 @@ xshunt vrail gate vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=
 * Across the input on the shunt's gate, so above the knee the excess carrier power is taken
 * before the bridge has to carry it to the rail. Standard VT keeps it off below the knee,
 * where the gate sits near 0.15 V and the low input dips 0.1 to 0.2 V under vss. The halves
-* are mirrored so that rf_p and rf_n see the same load, and 0.5 um stands the 2.3 V that
-* the input still reaches across it at -6 dBm.
+* are mirrored so that rf_p and rf_n see the same load. 0.5 um rather than the shortest
+* channel, because the input still reaches 2.3 V across it at -6 dBm (input_peak, open).
 xrf_a rf_p gate rf_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrf_b rf_n gate rf_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

@@ -210,6 +210,10 @@ for the others. ss_low is slow transistors with low capacitance, ff_high fast wi
      - -2.4%
      - +1.9%
 
+One code is 1.54 fF from 16 down to 15 and 1.64 fF from 16 up to 17 (bank at codes 15, 16 and
+17 on the same harness, typical), 1.41% and 1.50% of the 109.3 fF mid-code tank that the
+rail_low run reads at typical.
+
 The conductance across the port at code 16 is about 0.9 uS for ``tank_capacitor`` (at most
 2 uS was allowed) and 4.0 uS at tt for the bank (3.8 uS at ss_cold, 4.9 uS at ff_hot, 7.5 uS at
 ff_high), most of it in the open MIM units' junctions and the switches' channels.
@@ -258,7 +262,17 @@ tt, ss_cold and ff_hot) had ranked the short low-VT NMOS first; on the whole top
 bank's and the fixed part's loss and the coil fixed, the short NMOS's crossover conductance
 cost 0.03 to 0.08 V of rail at -12 dBm. Low-VT PMOS (2/0.35 a half) read 1.08 V on the same
 harness, from crossover current through both pairs. The adopted bridge keeps the first cut's
-NMOS and doubles the PMOS, which is nearly off at vrail/2. The nominal coil is 288 nH.
+NMOS and doubles the PMOS, which is nearly off at vrail/2.
+
+With that bridge the coil went first to 288 nH (1.384 V at code 16, typical), but a code sweep
+at 288 nH read 1.397, 1.395, 1.384, 1.343 and 1.285 V at codes 14 to 18, so the rail peaked
+below code 16, and at -8 dBm into 60 kOhm the best code was 14 at typical and 13 at ss_cold
+(pce runs), outside the 14 to 18 of best_code. The nominal coil is now 284 nH: the code sweep
+reads 1.374, 1.396, 1.400, 1.379 and 1.336 V at codes 14 to 18 (code 16 best), the best code at
+-8 dBm is 15, 14 and 16 at tt, ss_cold and ff_hot, and the mid-code resonance is 899 to 908 MHz.
+At ff_hot that is within 0.7 MHz of tank_resonance's 909 MHz; a 286 nH coil would centre it
+but was not run. The -8 dBm optimum sits one to two codes below the -12 dBm one at typical;
+the port's admittance at -8 dBm was not measured, so the cause is not pinned down.
 
 Input peak (open)
 -----------------

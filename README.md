@@ -23,46 +23,78 @@ so the tag keeps its read range when the antenna is detuned.
 
 ## Results
 
-Figures are from the schematic (no layout is drawn yet) with estimated wire loads, run by
-`signoff run signoff/abbrect.toml` on 2026-12-24 (the run that CI repeats), except where a
-`signoff sim` run is named. No figure comes from the model, which is not built yet.
+Every figure below is from the schematic (no layout is drawn yet) with estimated wire loads;
+none comes from the model, which is not built yet, or from an extracted layout. The columns
+name their run:
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| pce (-8 dBm, 60 kOhm, best code) | >= 20% | 25.3% (code 15) | rail collapses, run does not settle | rail collapses, run does not settle | pending |
-| pce_typical (stretch) | >= 30% | 25.3% | | | stretch, not met |
-| rail_mid_code | >= 1.3 V | 1.539 V | not measured | not measured | pending |
-| best_code (project) | 14 to 18 | 15 | not measured | not measured | pending |
-| rail_low_power (-12 dBm, 200 kOhm) | >= 1.3 V | 1.336 V | 0.228 V | 0.147 V | pending |
-| rail_high_power (-6 dBm, 200 kOhm) | 1.75 to 1.95 V | 1.824 V | 1.120 V | 1.253 V | pending |
-| surge_peak (project) | <= 1.95 V | 1.838 V | 1.121 V | 1.254 V | met |
-| input_peak (project) | <= 1.95 V | 2.586 V | 1.472 V | 1.621 V | pending |
-| startup | <= 20 us | 2.35 us | no release | no release | pending |
-| reset_release | 1.05 to 1.25 V | 1.133 to 1.154 V | 1.140 to 1.160 V | 1.126 to 1.148 V | met |
-| reset_release_mismatch (20 samples, both ramps) | 1.05 to 1.25 V | 1.120 to 1.173 V | | | met |
-| clamp_mismatch (20 samples) | 1.75 to 1.95 V | 1.808 to 1.847 V | | | met |
-| limiter_stability (worst over shunt current) | >= 45 deg | 84.2 deg | 83.5 deg | 84.9 deg | met |
-| idle_current | <= 2 uA | 0.663 uA | | | met |
-| comparator_offset (sigma, 30 samples) | <= 6 mV | 2.63 mV | 2.49 mV | 2.85 mV | met |
-| system_rail (with logic, coil +5%, at 22 us) | >= 1.3 V | 1.483 V | | | met |
-| system_search | >= 2 steps | 4 | | | met |
-| search_first_step (project) | 1 | 1 | | | met |
-| search_gains (project) | >= 2 | 2 | | | met |
-| model, calibration, logic and flow rows | | | | | not built, pending |
+- "standalone": ngspice runs of the project's own bench decks and the pce command on this tree,
+  made outside signoff with the kit's corner models (one thread a run, 2026-12-24);
+- "signoff sim": `signoff sim signoff/abbrect.toml BENCH --corner tt` on this tree;
+- "CI": `signoff run signoff/abbrect.toml` on a clean clone of this tree (section CI below).
 
-In that run the search rejected code 17 (1.300 V against 1.359 V at code 16), then kept 15
-(1.380 V) and 14 (1.441 V), and reset released at 1.155 V. The plot below is from an earlier
-`signoff sim signoff/abbrect.toml system --corner tt` with the stop time at 45 us, which shows
-the whole climb from 16 down to 9 with the rail higher at every kept step. Part of each early
-gain is the rail still charging after release. The bench now stops
-at 22 us, after the second kept down step.
+| Row | Limit | tt | ss_cold | ff_hot | Run | Status |
+|---|---|---|---|---|---|---|
+| pce (-8 dBm, 60 kOhm, best code) | >= 20% | 25.53% | 26.56% | 24.17% | standalone | met |
+| pce_typical (stretch) | >= 30% | 25.53% | | | standalone | stretch, not met |
+| rail_mid_code | >= 1.3 V | 1.557 V | 1.569 V | 1.516 V | standalone | met |
+| best_code (project) | 14 to 18 | 15 | 14 | 16 | standalone | met |
+| input_peak_8dbm (project, at the best code) | <= 1.95 V | 2.112 V | 2.144 V | 2.079 V | standalone | pending |
+| rail_low_power (-12 dBm, 200 kOhm) | >= 1.3 V | 1.400 V | 1.420 V | 1.351 V | standalone | met |
+| tank_resonance (project) | 891 to 909 MHz | 903.2 MHz | 899.2 MHz | 908.3 MHz | standalone | met |
+| rail_high_power (-6 dBm, 200 kOhm) | 1.75 to 1.95 V | 1.816 V | 1.820 V | 1.802 V | standalone | met |
+| surge_peak (project) | <= 1.95 V | 1.817 V | 1.822 V | 1.803 V | standalone | met |
+| input_peak (project, -6 dBm) | <= 1.95 V | 2.332 V | 2.316 V | 2.347 V | standalone | pending |
+| startup | <= 20 us | 2.17 us | 3.04 us | 2.22 us | standalone | met |
+| reset_release | 1.05 to 1.25 V | 1.135 to 1.157 V | | | signoff sim | met |
+| reset_release_mismatch (20 samples, both ramps) | 1.05 to 1.25 V | 1.123 to 1.176 V | | | signoff sim | met |
+| reset_low_rail (project) | <= 0.2 | 9.4e-5 | | | signoff sim | met |
+| clamp_mismatch (20 samples) | 1.75 to 1.95 V | 1.809 to 1.857 V | | | signoff sim | met |
+| limiter_stability (worst over shunt current) | >= 45 deg | 85.1 deg | | | signoff sim | met |
+| idle_current | <= 2 uA | 0.663 uA | | | signoff sim | met |
+| comparator_offset (sigma, 30 samples) | <= 6 mV | 2.63 mV | | | signoff sim | met |
+| system_rail (with logic, coil +5%, at 22 us) | >= 1.3 V | 1.500 V | | | signoff sim | met |
+| system_search | >= 2 steps | 4 | | | signoff sim | met |
+| search_first_step (project) | 1 | 1 | | | signoff sim | met |
+| search_gains (project) | >= 2 | 2 | | | signoff sim | met |
+| model, calibration, logic and flow rows | | | | | | not built, pending |
 
-At ss_cold and ff_hot the mid-code tank moves by +18% and -19%. The finger capacitor that holds
-the fixed tank capacitance moves by +26% and -19% with the cap corner, more than MIM, and the
-bank's MIM moves the same way, so nothing cancels. The chip does not start at -12 dBm at those
-corners. This is the next piece of work, and every row that it fails is in `signoff/pending`.
+The CI run of this tree is summarised in the CI section below.
+
+The plot below is from `make system-plot` on this tree (signoff sim of the system bench at
+tt). The reset holds rst_n low from the first carrier cycle and releases at 1.149 V; the search
+rejects code 17 (6 to 11 us), then keeps 15 and 14 on a higher rail each time and steps to 13
+at 21 us, where the run ends. The spike to 31 at 11 us is the plot reading the five code bits
+while they change at slightly different times; the rail shows no dip at that carry step.
 
 ![Power-up and search at typical](doc/system_tt.png)
+
+Checks made once outside CI (standalone runs, schematic, typical unless named):
+
+- Settle check (design review R4): pce at code 16 started 5% above and 5% below the final rail
+  read 24.673% and 24.672%, a spread of 0.004% against 1% (`scripts/settle_check.py`).
+- Code sweep at -12 dBm into 200 kOhm, nominal coil: the rail reads 1.374, 1.396, 1.400,
+  1.379 and 1.336 V at codes 14 to 18, so code 16 is best (the coil check).
+- Carry step from code 17 to 15 at -12 dBm into 200 kOhm (`benches/carry_step.sp`): the rail
+  dipped by 5 mV, from 1.347 V to 1.342 V, against the reset's falling threshold of 0.99 V
+  (run with the 288 nH coil used before the nominal coil moved to 284 nH).
+
+Crossings (standalone, schematic, once outside CI). ss_low is slow transistors with low
+capacitance at 0 C, ff_high fast with high capacitance at 70 C, ff70 fast at 70 C with the
+locked ff_hot capacitance and a 1.3 V rail for the blocks on the rail:
+
+| Bench | Figure | ss_low | ff_high | ff70, 1.3 V rail |
+|---|---|---|---|---|
+| rail_low | rail_v (resonance) | 1.403 V (914.7 MHz) | 1.322 V (894.8 MHz) | |
+| startup | release_us | 3.48 us | 2.76 us | |
+| rail_high | rail_v, peak_v, vdiff_peak_v | 1.822, 1.835, 2.324 V | 1.767, 1.768, 2.292 V | |
+| clamp | rail_v at 5 and 150 uA | 1.826, 1.831 V | 1.818, 1.824 V | 1.818, 1.824 V |
+| por | release_v at 10 and 100 us ramps | 1.165, 1.141 V | 1.147, 1.127 V | 1.147, 1.126 V |
+| offset | offset_mv, nominal devices | -0.5 mV | 0.5 mV | -0.5 mV |
+
+Every row holds at the crossings but input_peak, which is pending at every corner. The
+mid-code resonance at ss_low is 914.7 MHz, outside the 891 to 909 MHz that tank_resonance
+asks at the locked corners, and rail_low still reads 1.403 V there. At ff_high the rail at
+-6 dBm is still rising at 8 us (1.767 V at the end of the run).
 
 ## Commands
 
@@ -108,24 +140,29 @@ the swing on its own and the tank moves by about 1% at ss_cold and ff_hot.
 
 ## Benches
 
-Each bench runs at tt, ss_cold and ff_hot unless its row names fewer corners. CPU times
-are for one run on one thread of this machine.
+Each bench runs at tt, ss_cold and ff_hot unless its row names fewer corners. CPU times are
+for one run on one thread of this machine, from the standalone runs above (pce, rail_low,
+rail_high, startup) and from signoff sim (the others), with up to eight runs sharing the
+machine's eight cores.
 
 | Bench | Kind | Conditions | Figures | CPU a run |
 |---|---|---|---|---|
-| pce | command (`python3 -m abbrect.pce`) | top, -8 dBm, 60 kOhm, code 16 then a climb over codes, 3 us a run | pce_pct, rail_mid_v, best_code, absorbed_uw | about 4 min a code, 20 min at tt |
-| rail_low | deck | -12 dBm, 200 kOhm, code 16, rail started at 1.35 V, 6 us | rail_v | 5 min |
-| rail_high | deck | -6 dBm, 200 kOhm, code 16, from 0 V, 8 us | rail_v, vdiff_peak_v, peak_v | 7.5 min |
-| startup | deck | -12 dBm, 200 kOhm, from 0 V, stops at release (20 us at most) | release_us | 2.5 min at tt, 18 min without release |
-| system | deck with d_cosim and post (`python3 -m abbrect.system`) | top with the logic, -8 dBm, 60 kOhm, coil +5%, from 0 V, 22 us | rail_v, release_v, code_steps, first_up_rejected, down_steps_gained | 27 min (45 us took 55 min) |
-| clamp | deck | limiter, bias, reservoir at 5 and 150 uA | rail_v | 1.5 s |
+| pce | command (`python3 -m abbrect.pce`) | top, -8 dBm, 60 kOhm, code 16 then a climb over codes, 3 us a run | pce_pct, rail_mid_v, best_code, absorbed_uw, vdiff_peak_v | 20 to 30 min (4 to 6 codes) |
+| rail_low | deck and post (`python3 -m abbrect.rail_low`) | -12 dBm, 200 kOhm, code 16, rail started at 1.3 V, 8 us | rail_v, resonance_mhz | 6 to 6.5 min |
+| rail_high | deck | -6 dBm, 200 kOhm, code 16, from 0 V, 8 us | rail_v, vdiff_peak_v, peak_v | 6.3 to 6.5 min |
+| startup | deck | -12 dBm, 200 kOhm, from 0 V, stops at release (20 us at most) | release_us | 1.5 to 2.6 min |
+| system | deck with d_cosim and post (`python3 -m abbrect.system`) | top with the logic, -8 dBm, 60 kOhm, coil +5%, from 0 V, 22 us | rail_v, release_v, code_steps, first_up_rejected, down_steps_gained | about 28 min |
+| clamp | deck | limiter, bias, reservoir at 5 and 150 uA | rail_v | 1 s |
 | loop | deck | limiter loop broken at the OTA input, .ac | pm_deg | under 1 s |
-| por | deck | rail ramps of 10 and 100 us | release_v | 6 s |
-| offset | deck | hold and comparator at 1.4 V, ramped step | offset_mv | 8 s |
+| por | deck | rail ramps of 10 and 100 us | release_v, low_ratio | 3 s |
+| offset | deck | hold and comparator at 1.4 V, ramped step | offset_mv | 10 s |
 | iq | deck | por, comparator, hold, limiter and bias at 1.5 V, clock running | iq_ua | 7.5 s |
 
+Outside CI: `benches/carry_step.sp` (12 min) and `scripts/settle_check.py` (14 min for two
+runs), each run once at typical.
+
 The whole top simulates at 50 to 75 s of CPU a microsecond at a 50 ps step, against 4 s for
-the bridge alone. The CI wall time is in the closing section below.
+the bridge alone.
 
 ## CI
 
