@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix that
-went in. Figures are from schematic runs at typical unless a corner is named.
+Each entry is a failure met while building the circuit, with its cause and the fix that went
+in. The entries up to "Limiter started from an initial condition" are from the first cut;
+where a later entry replaced the fix, the entry says so. Figures are from schematic runs at
+typical unless a corner is named.
 
 Rectifier crossover current
 ---------------------------
@@ -10,7 +12,8 @@ Rectifier crossover current
 Wide, short bridge devices lost efficiency instead of gaining it. Near each zero crossing of
 the input both inputs sit near vrail/2, and with a rail above Vtn + |Vtp| all four devices
 conduct at once. We kept the devices small and 0.5 um long (NMOS 1 um, PMOS 2 um wide),
-which gave 61% at 60 kOhm with an ideal source.
+which gave 61% at 60 kOhm with an ideal source. The PMOS are now 4 um wide ("Bridge and
+coil").
 
 Coil from a hand estimate
 -------------------------
@@ -19,7 +22,7 @@ The first top used a 280 nH coil from a hand estimate of the tank, and rail_low 
 The tank was about 25% short of the capacitance that the coil needed. We now measure the large-signal
 input admittance of rectifier, bank and fixed capacitor at the operating amplitude (fundamental
 current against an ideal sine, rail held by a source) and pick the coil for code 16 from it.
-The nominal coil is 226 nH.
+The first cut's coil was 226 nH; the coil is now picked on the whole top ("Bridge and coil").
 
 Open plates below ground
 ------------------------
@@ -43,7 +46,8 @@ Auxiliary bridge
 
 At 0.5 um the auxiliary bridge's crossover current cost 2.4 uS. At 4 um it no longer started
 from the 0.8 V swing of an open bank, and vaux stayed at 0.2 V. The bridge is now low-VT on
-both sides at 1 um, with 0.5 pF of storage in place of 1 pF.
+both sides at 1 um, with 0.5 pF of storage in place of 1 pF. (The auxiliary bridge was removed
+with the segmented bank: native switches close the mid-code units with no drive.)
 
 Bank drivers at power-up
 ------------------------
@@ -51,7 +55,8 @@ Bank drivers at power-up
 Standard-VT driver PMOS 1 um long did not pull the switch gates up from a 0.7 V vaux, so code
 16 never arrived at power-up. The drivers now use low-VT PMOS at 0.5 um and the switches are
 low-VT NMOS. Once the rail is up, vaux sits within one conduction drop of it, so rail-level
-inputs leave the PMOS off.
+inputs leave the PMOS off. (The drivers now run from the rail; see "Tank at the cap
+corners".)
 
 Limiter surge
 -------------
@@ -146,13 +151,13 @@ units", each a 5.5 x 5.5 um MIM feeding native gate capacitance like the fixed p
 them are closed at code 16. From 16 up it is counted by "MIM units", two 2.1 x 2.1 um MIMs in
 series on each side, which are all open at code 16. At mid code the only MIM that carries
 the swing is therefore in series with gate capacitance. Each gate unit's switch is a native
-device (normally on, so the tank sits at code 16 from the first carrier cycle without any
-drive, which replaced the auxiliary bridge) beside a low-VT switch; an open gate group is
-lifted by a low-VT follower from the rail and held by clamp diodes, so the native switch stays
-off and no plate peaks over 1.95 V.
+device beside a low-VT one. The native switch is on with no drive, so the tank sits at code
+16 from the first carrier cycle; this replaced the auxiliary bridge, and the drivers now run
+from the rail. An open gate group is lifted by a low-VT follower from the rail and held by
+clamp diodes, so the native switch stays off and no plate peaks over 1.95 V.
 
-Four flat units were tried first and dropped, each in series with the unit's MIM, on the same
-tank harness (1.7 V peak, rail held at 1.35 V):
+Three flat series capacitors, each in series with a unit's MIM, and MIM alone were tried first
+and dropped, on the same tank harness (1.7 V peak, rail held at 1.35 V):
 
 - a thick-oxide g5v0d10v5 NMOS as a series capacitor: with 3 x 3 um MIMs and 4 um of gate a
   unit, one code was 0.9 fF; with 4 x 4 um MIMs and 6 um, 1.46 fF a code but 110 fF for the
