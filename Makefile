@@ -9,9 +9,9 @@ SEARCH_RTL = rtl/tune_search.sv
 COSIM_TOP = rtl/tune_search_cosim.sv
 LOGIC_BENCH = tests/logic/tune_search_tb.sv
 
-.PHONY: all logic clean
+.PHONY: all logic layout clean
 
-all: logic
+all: logic layout
 
 # SEARCH LOGIC
 logic: $(BUILD)/tune_search.vvp $(BUILD)/tune_search_tb.vvp
@@ -22,6 +22,23 @@ $(BUILD)/tune_search.vvp: $(COSIM_TOP) $(SEARCH_RTL) | $(BUILD)
 $(BUILD)/tune_search_tb.vvp: $(LOGIC_BENCH) $(SEARCH_RTL) | $(BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s tune_search_tb -o $@ $^
 
+# LAYOUT
+# Each cell is drawn in a fresh folder of its own, because Magic would load and paint over a
+# .mag left by an earlier run. The paths are relative, so that the faults check's copy of the
+# project builds into its own tree. Magic exits cleanly after a failed script, so the GDS is
+# checked for.
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS = rectifier tuning_bank
+
+layout: | $(BUILD)
+	@for cell in $(LAYOUT_CELLS); do \
+	  rm -rf $(BUILD)/layout/$$cell; \
+	  mkdir -p $(BUILD)/layout/$$cell; \
+	  (cd $(BUILD)/layout/$$cell && $(MAGIC) ../../../layout/$$cell.tcl </dev/null >magic.log 2>&1); \
+	  grep "DRC errors" $(BUILD)/layout/$$cell/magic.log; \
+	  test -s $(BUILD)/layout/$$cell/$$cell.gds || { echo "error: no GDS for $$cell"; tail $(BUILD)/layout/$$cell/magic.log; exit 1; }; \
+	done
+
 $(BUILD):
 	mkdir -p $@
 
@@ -31,19 +48,30 @@ clean:
 # TESTS AND SIGN-OFF
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: check test signoff system-plot
+.PHONY: check test signoff system-plot layout-plot
 
 check: test signoff
 
 test: logic
 	python3 -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/rectifier.toml
+	signoff run signoff/tuning_bank.toml
 	signoff run signoff/abbrect.toml
 
 # WHOLE CIRCUIT AT TYPICAL
 system-plot: logic
 	signoff sim signoff/abbrect.toml system --corner tt
 	python3 scripts/plot_system.py build/signoff/abbrect.sim.system/spec/system/tt/system.raw doc/system_tt.png
+
+# LAYOUT PICTURES
+# KLayout's Python module is in the tool suite's own interpreter.
+PYTHON_EXE ?= python3
+
+layout-plot: layout
+	@for cell in $(LAYOUT_CELLS); do \
+	  $(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/layout/$$cell/$$cell.gds doc/$${cell}_layout.png; \
+	done

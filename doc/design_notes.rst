@@ -363,3 +363,63 @@ to 126.5 fF, and rail_low fell to 0.94 V at typical with the 267 nH coil then in
 the tank resonated at 866 MHz. The fixed part went from six to four native devices a side
 (46 fF to 30.5 fF), which also brings one code of the lower half to more than 1.3% of the tank,
 and the coil was picked again.
+
+Drawn rectifier in the tank
+---------------------------
+
+The rectifier is drawn by ``layout/rectifier.tcl`` from the kit's generators: each row (NMOS
+below, PMOS above) is placed A B B A, every device in its own guard ring tied to its source,
+with an rf_p bus above each row and an rf_n bus below it, and rf_p rising on the left while
+rf_n rises on the right. It is 76.8 um2 and passes DRC and LVS (``signoff run
+signoff/rectifier.toml``). Its extraction puts 5.10 fF from rf_p and 4.87 fF from rf_n to the
+two supplies and 1.79 fF between them, about 4 fF more across the port than the schematic had.
+
+With the extracted rectifier in the top the mid-code resonance fell from 903.2 to 887.4 MHz at
+typical, and rail_low to 1.310 V (signoff sim of rail_low at tt, extracted rectifier, schematic
+bank). The estimated wire loads of 5 fF a side stay, because they stand for the routing
+between the blocks, which is not drawn. A cut of the fixed part's gate devices from 10 to
+8.6 um, with the loss resistor scaled with them, gave rail_low 1.398, 1.415 and 1.354 V with
+the resonance at 901.5, 897.8 and 906.3 MHz at tt, ss_cold and ff_hot, but the best code at
+-8 dBm fell to 14 at tt and 13 at ss_cold, where codes 13 and 14 were 0.3 mV apart (signoff
+sim, extracted rectifier). At 8.45 um rail_low reads 1.401 V at 903.2 MHz (tt) and 1.352 V at
+908.1 MHz (ff_hot), and ss_cold's best code is 14 again, 4.5 mV over code 13. The window
+between tank_resonance at ff_hot and best_code at ss_cold is about a third of a code wide.
+
+The two nets can't be exact mirror images of each other in a cross-coupled pair placed for a
+common centroid, because each net touches devices on both sides of any axis of symmetry and
+would have to cross it where the other net crosses. The layout is mirror-symmetric for each
+net about the block's centre line, and the two nets have the same length and layers of wire;
+their capacitance differs by 5%.
+
+Drawn bank
+----------
+
+The bank is drawn by ``layout/tuning_bank.tcl``: a gate unit cell and a MIM-pair unit cell,
+each repeated in groups of 1, 2, 4 and 8, with a dummy unit at both ends of each half, and a
+decode of a PMOS row over an NMOS row on fixed met2 tracks. It is 297.6 x 110.8 um and passes
+DRC and LVS (``signoff run signoff/tuning_bank.toml``). A first cut with 2 um met4 buses along
+a 413 um row put 36 to 38 fF from each RF net to vss. With 0.5 um strips through the MIM tops
+it is about 20.5 fF a side, of which about 14 fF is the MIMs' own top plates over the
+substrate.
+
+Its extraction about doubles the bank. The bank's own bench (fundamental admittance at 900
+MHz, 1.7 V peak, rail held at 1.35 V, ``benches/tuning_bank_step.sp``) reads 141.5 fF at code
+16 and steps of 0.97 and 0.79 fF at typical, against 62.2 fF and 1.56 and 1.63 fF on the
+schematic. With every parasitic capacitor removed from the extracted netlist the bank reads
+62.2 fF again, and with only the RF nets' capacitance kept it reads 73.0 fF, so about 68 fF
+sits on the gate units' inner nodes. Each gate unit tunes with about 9 fF of native gate
+behind its MIM, and the wiring on its MIM's bottom plate, its gate node and its plates adds
+about 4, 4.5 and 12 fF; the pair unit's plate adds about 7 fF. The lower half's scheme, a
+small gate capacitance switched behind a large MIM, can't be drawn with wiring that small, so
+the bank must be redesigned before the top runs on it (pending, layout_tuning_bank and
+bank_step). The top is still simulated on the bank's schematic.
+
+On the schematic too the step misses the 1.3 to 1.8% of the tank that the search needs at the
+corners: 1.425% at tt, 1.293% at ss_cold (the down step) and 1.171% at ff_hot (the up step,
+1.28 fF). The down step is a gate unit, which follows the MOS corner, and the up step is a
+MIM unit, which follows the MIM corner, so the two move apart at the corners.
+
+Magic counts part of each MIM twice. It keeps the MIM's capm layer on a plane of its own,
+which does not shield met3 from met4, so it extracts met4-over-met3 area capacitance under the
+capm (about 2.2 fF under a 5.5 um MIM, 3.4% of the device) beside the MIM device itself. This
+was found on an extraction of a single MIM and is left in the figures above.

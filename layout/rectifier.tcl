@@ -1,0 +1,138 @@
+# Coordinates are Magic internal units of 5 nm (magscale 1 2).
+snap internal
+
+proc rect {layer x0 y0 x1 y1} {
+    box $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# DEVICES
+# One guard ring a device, tied to its source. Rings of neighbours overlap by their width,
+# so each row's ring is one piece and carries the row's supply.
+set pitch 386
+set columns {-579 -193 193 579}
+set nmos_y 0
+set pmos_y 800
+
+proc device_cell {name kind} {
+    load $name -silent
+    if {$kind eq "n"} {
+        set p [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults]
+        dict set p w 0.5
+    } else {
+        set p [sky130::sky130_fd_pr__pfet_01v8_defaults]
+        dict set p w 2
+    }
+    dict set p l 0.5
+    if {$kind eq "n"} {
+        sky130::sky130_fd_pr__nfet_01v8_lvt_draw $p
+    } else {
+        sky130::sky130_fd_pr__pfet_01v8_draw $p
+    }
+    save $name
+}
+
+device_cell rectifier_nfet n
+device_cell rectifier_pfet p
+load rectifier -silent
+
+proc device {name x y} {
+    box $x $y $x $y
+    getcell $name child 0 0
+}
+
+# Each row is A B B A: A has its drain on rf_p and gate on rf_n, B the other way round.
+# side is +1 where the drain is the right-hand contact.
+set row {{A 1} {B 1} {B -1} {A -1}}
+
+# half: half the channel width; bus_p above the row, bus_n below
+proc wire_device {x y half type side} {
+    set drain [expr {$x + $side * 79}]
+    set source [expr {$x - $side * 79}]
+
+    # source to ring
+    if {$side > 0} {
+        rect locali [expr {$x - 176}] [expr {$y - 30}] [expr {$x - 96}] [expr {$y + 30}]
+    } else {
+        rect locali [expr {$x + 96}] [expr {$y - 30}] [expr {$x + 176}] [expr {$y + 30}]
+    }
+
+    # drain via, widened outwards from the contact strip
+    if {$side > 0} {
+        set d0 [expr {$x + 56}]; set d1 [expr {$x + 140}]
+        set v0 [expr {$x + 66}]; set v1 [expr {$x + 118}]
+    } else {
+        set d0 [expr {$x - 140}]; set d1 [expr {$x - 56}]
+        set v0 [expr {$x - 118}]; set v1 [expr {$x - 66}]
+    }
+    rect metal1 $d0 [expr {$y - 32}] $d1 [expr {$y + 32}]
+    rect via1 $v0 [expr {$y - 26}] $v1 [expr {$y + 26}]
+    set riser [list [expr {$v0 - 6}] [expr {$v1 + 6}]]
+
+    # A: drain up to bus_p, gate down to bus_n; B the mirror
+    if {$type eq "A"} {
+        rect metal2 {*}[lindex $riser 0] [expr {$y - 32}] [lindex $riser 1] [expr {$y + 300}]
+        gate_via $x [expr {$y - $half - 90}] [expr {$y - $half - 38}] [expr {$y - $half - 96}] [expr {$y - $half - 32}]
+        rect metal2 [expr {$x - 32}] [expr {$y - 300}] [expr {$x + 32}] [expr {$y - $half - 38}]
+    } else {
+        rect metal2 {*}[lindex $riser 0] [expr {$y - 300}] [lindex $riser 1] [expr {$y + 32}]
+        gate_via $x [expr {$y + $half + 38}] [expr {$y + $half + 90}] [expr {$y + $half + 32}] [expr {$y + $half + 96}]
+        rect metal2 [expr {$x - 32}] [expr {$y + $half + 38}] [expr {$x + 32}] [expr {$y + 300}]
+    }
+}
+
+# gate contact: the kit's pad made tall enough for a via1
+proc gate_via {x v0 v1 m0 m1} {
+    rect metal1 [expr {$x - 46}] $m0 [expr {$x + 46}] $m1
+    rect via1 [expr {$x - 26}] $v0 [expr {$x + 26}] $v1
+}
+
+foreach x $columns item $row {
+    device rectifier_nfet $x $nmos_y
+    device rectifier_pfet $x $pmos_y
+}
+foreach x $columns item $row {
+    lassign $item type side
+    wire_device $x $nmos_y 50 $type $side
+    wire_device $x $pmos_y 200 $type $side
+}
+
+# BUSES
+# Each row has rf_p above it and rf_n below it. rf_p rises on the left, rf_n on the right,
+# so the two nets are mirror images with the same length of wire.
+foreach y [list $nmos_y $pmos_y] {
+    rect metal2 -960 [expr {$y + 300}] 640 [expr {$y + 380}]
+    rect metal2 -640 [expr {$y - 380}] 960 [expr {$y - 300}]
+    rect via2 -948 [expr {$y + 312}] -892 [expr {$y + 368}]
+    rect via2 892 [expr {$y - 368}] 948 [expr {$y - 312}]
+}
+rect metal3 -960 [expr {$nmos_y + 300}] -880 [expr {$pmos_y + 380}]
+rect metal3 880 [expr {$nmos_y - 380}] 960 [expr {$pmos_y - 300}]
+
+# SUPPLY STRAPS
+# One mcon strap along the outer side of each row's ring. The kit's ring vias would collide
+# where neighbouring rings overlap.
+rect viali -700 [expr {$nmos_y - 224}] 700 [expr {$nmos_y - 190}]
+rect metal1 -712 [expr {$nmos_y - 236}] 712 [expr {$nmos_y - 178}]
+rect viali -700 [expr {$pmos_y + 349}] 700 [expr {$pmos_y + 383}]
+rect metal1 -712 [expr {$pmos_y + 337}] 712 [expr {$pmos_y + 395}]
+
+# PORTS
+proc pin {name layer x0 y0 x1 y1} {
+    box $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+pin rf_p metal3 -960 [expr {$nmos_y + 700}] -880 [expr {$nmos_y + 780}]
+pin rf_n metal3 880 [expr {$nmos_y - 40}] 960 [expr {$nmos_y + 40}]
+pin vrail metal1 -40 [expr {$pmos_y + 349}] 40 [expr {$pmos_y + 383}]
+pin vss metal1 -40 [expr {$nmos_y - 224}] 40 [expr {$nmos_y - 190}]
+
+# CHECK AND WRITE
+select top cell
+drc check
+drc catchup
+puts "DRC errors: [drc list count total]"
+save rectifier
+gds write rectifier
+quit -noprompt

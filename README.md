@@ -96,6 +96,38 @@ mid-code resonance at ss_low is 914.7 MHz, outside the 891 to 909 MHz that tank_
 asks at the locked corners, and rail_low still reads 1.403 V there. At ff_high the rail at
 -6 dBm is still rising at 8 us (1.767 V at the end of the run).
 
+## Layout
+
+The rectifier and the tuning bank are drawn by short Magic scripts from the PDK's device
+generators (`layout/rectifier.tcl`, `layout/tuning_bank.tcl`); `make layout` builds them into
+`build/layout/CELL/CELL.gds`, and `make layout-plot` renders the pictures below from those
+files with KLayout. Each block has its own configuration of kind analog, with DRC, LVS,
+capacitance-only extraction and one row on the block alone:
+
+| Block | Size | DRC, LVS | Own row (extracted, worst corner) | In the top |
+|---|---|---|---|---|
+| rectifier | 76.8 um2 | pass | rectifier_rail, at least 1.3 V: 1.408 V at ff_hot | extracted |
+| tuning_bank | 297.6 x 110.8 um | pass | bank_step, 1.3 to 1.8%: 0.521% at ff_hot | schematic (pending) |
+
+The rectifier's rows are placed A B B A, NMOS below and PMOS above, each device in a guard ring
+tied to its source. rf_p runs above each row and rises on the left, rf_n runs below it and
+rises on the right. The extraction adds 5.10 fF from rf_p and 4.87 fF from rf_n to the
+supplies and 1.79 fF between them, and the fixed tank capacitor was cut by the same amount.
+rectifier_rail is the rail across 200 kOhm at -12 dBm behind the source and nominal coil,
+with a kit MIM on each side swept over 8.6 to 11 um to stand in for the search (1.436, 1.474
+and 1.408 V at tt, ss_cold and ff_hot, `signoff run signoff/rectifier.toml`). The planted
+layout fault (`tests/faults/rectifier_gate_via.patch`, one gate via1 left out) fails lvs.
+
+![Rectifier layout](doc/rectifier_layout.png)
+
+The bank's extraction about doubles its capacitance (141.5 fF against 62.2 fF at code 16,
+typical), because the wiring on the gate units' inner nodes is as large as the native gate
+capacitance that they switch, and one code step falls to 0.5 to 0.8% of the tank. The top is
+therefore simulated on the bank's schematic until the bank is redesigned (design notes, "Drawn
+bank").
+
+![Tuning bank layout](doc/tuning_bank_layout.png)
+
 ## Commands
 
 The whole circuit at typical, with the search logic, from a discharged rail at -8 dBm into
@@ -104,13 +136,14 @@ time):
 
     make system-plot
 
-Everything that CI runs (the tests, then `signoff run signoff/abbrect.toml` whole):
+Everything that CI runs (the tests, the layouts, then `signoff run` of
+`signoff/rectifier.toml`, `signoff/tuning_bank.toml` and `signoff/abbrect.toml`, each whole):
 
     make check
 
 The project needs `signoff`, the sign-off tool installed on the design machine, besides
-ngspice 45, Icarus Verilog 13 and Python 3.11 with spicelib, NumPy, SciPy, Matplotlib and
-pytest (`.ci/run` installs the Python packages). The last line of `signoff run` is its verdict.
+ngspice 45, Icarus Verilog 13, Magic with sky130A under PDK_ROOT, and Python 3.11 with
+spicelib, NumPy, SciPy, Matplotlib and pytest (`.ci/run` installs the Python packages). The last line of `signoff run` is its verdict.
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list, `signoff/pending`, which `make check` prints first.
 
@@ -132,8 +165,8 @@ pending list, `signoff/pending`, which `make check` prints first.
 
 The bench supplies the 1 MHz clock (1 kOhm, 1 ns edges), the 0.6 V reference (10 kOhm) and the
 100 nA bias (100 MOhm). Every RF bench drives the top from a floating 50 Ohm differential sine
-through two coil halves with Q = 30 (`benches/source.inc`). The nominal coil is 288 nH in all.
-The tank is the bridge, `tank_capacitor` (native gate capacitance behind MIM, about 30 fF) and
+through two coil halves with Q = 30 (`benches/source.inc`). The nominal coil is 284 nH in all.
+The tank is the bridge, `tank_capacitor` (native gate capacitance behind MIM, about 26 fF) and
 the bank (about 62 fF at code 16). Below code 16 the bank counts with gate units (MIM in
 series with native gate capacitance), from 16 up with MIM units, so at mid code no MIM carries
 the swing on its own and the tank moves by about 1% at ss_cold and ff_hot.
