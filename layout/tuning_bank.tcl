@@ -377,6 +377,17 @@ proc pair_dummy {x} {
     rect metal4 $left [expr {$outer_n + 24}] $right [expr {$outer_n + 300}]
 }
 
+# one group: its header, then its units; returns the x after the gap
+proc place_group {header unit width units x} {
+    place $header $x 0
+    incr x $::header_width
+    for {set index 0} {$index < $units} {incr index} {
+        place $unit $x 0
+        incr x $width
+    }
+    return [expr {$x + $::gap}]
+}
+
 # gate half
 gate_dummy $x
 incr x $gate_width
@@ -395,13 +406,7 @@ foreach group $gate_groups {
     lassign $group control control_off units
     lappend drops [list $control [expr {$x - 430}] D ctl] [list $control_off [expr {$x - 290}] C ctl_off]
     lappend group_starts $x
-    place bank_gate_header $x 0
-    incr x $header_width
-    for {set unit 0} {$unit < $units} {incr unit} {
-        place bank_gate_unit $x 0
-        incr x $gate_width
-    }
-    incr x $gap
+    set x [place_group bank_gate_header bank_gate_unit $gate_width $units $x]
 }
 set gate_end [expr {$x - $gap}]
 gate_dummy $x
@@ -416,13 +421,7 @@ foreach group $pair_groups {
     lassign $group control units
     lappend drops [list $control [expr {$x - 430}] P ctl]
     lappend group_starts $x
-    place bank_pair_header $x 0
-    incr x $header_width
-    for {set unit 0} {$unit < $units} {incr unit} {
-        place bank_pair_unit $x 0
-        incr x $pair_width
-    }
-    incr x $gap
+    set x [place_group bank_pair_header bank_pair_unit $pair_width $units $x]
 }
 set pair_end [expr {$x - $gap}]
 pair_dummy $x
