@@ -23,52 +23,63 @@ so the tag keeps its read range when the antenna is detuned.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) with estimated wire loads;
-none comes from the model, which is not built yet, or from an extracted layout. The columns
-name their run:
+The rectifier is simulated from its extracted layout in every bench of the top; the bank and
+the other blocks are simulated from their schematics with estimated wire loads (the drawn
+bank can't be used yet, see Layout). No figure comes from the model, which is not built yet.
+Each figure names its run:
 
-- "standalone": ngspice runs of the project's own bench decks and the pce command on this tree,
-  made outside signoff with the kit's corner models (one thread a run, 2026-12-24);
-- "signoff sim": `signoff sim signoff/abbrect.toml BENCH --corner tt` on this tree;
-- "CI": `signoff run signoff/abbrect.toml` on a clean clone of this tree (section CI below).
+- "CI": `signoff run signoff/abbrect.toml` in the CI run of this tree on a clean clone
+  (2026-12-24, section CI below), extracted rectifier;
+- "standalone": ngspice runs of the project's own decks and the pce command on the tree before
+  the rectifier was drawn, with the fixed tank at 10 um a gate device (schematic only, one
+  thread a run, 2026-12-24).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| pce (-8 dBm, 60 kOhm, best code) | >= 20% | 25.53% | 26.56% | 24.17% | standalone | met |
-| pce_typical (stretch) | >= 30% | 25.53% | | | standalone | stretch, not met |
-| rail_mid_code | >= 1.3 V | 1.557 V | 1.569 V | 1.516 V | standalone | met |
-| best_code (project) | 14 to 18 | 15 | 14 | 16 | standalone | met |
-| input_peak_8dbm (project, at the best code) | <= 1.95 V | 2.112 V | 2.144 V | 2.079 V | standalone | pending |
-| rail_low_power (-12 dBm, 200 kOhm) | >= 1.3 V | 1.400 V | 1.420 V | 1.351 V | standalone | met |
-| tank_resonance (project) | 891 to 909 MHz | 903.2 MHz | 899.2 MHz | 908.3 MHz | standalone | met |
-| rail_high_power (-6 dBm, 200 kOhm) | 1.75 to 1.95 V | 1.816 V | 1.820 V | 1.802 V | standalone | met |
-| surge_peak (project) | <= 1.95 V | 1.817 V | 1.822 V | 1.803 V | standalone | met |
-| input_peak (project, -6 dBm) | <= 1.95 V | 2.332 V | 2.316 V | 2.347 V | standalone | pending |
-| startup | <= 20 us | 2.17 us | 3.04 us | 2.22 us | standalone | met |
-| reset_release | 1.05 to 1.25 V | 1.135 to 1.157 V | | | signoff sim | met |
-| reset_release_mismatch (20 samples, both ramps) | 1.05 to 1.25 V | 1.123 to 1.176 V | | | signoff sim | met |
-| reset_low_rail (project) | <= 0.2 | 9.4e-5 | | | signoff sim | met |
-| clamp_mismatch (20 samples) | 1.75 to 1.95 V | 1.809 to 1.857 V | | | signoff sim | met |
-| limiter_stability (worst over shunt current) | >= 45 deg | 85.1 deg | | | signoff sim | met |
-| idle_current | <= 2 uA | 0.663 uA | | | signoff sim | met |
-| comparator_offset (sigma, 30 samples) | <= 6 mV | 2.63 mV | | | signoff sim | met |
-| system_rail (with logic, coil +5%, at 22 us) | >= 1.3 V | 1.500 V | | | signoff sim | met |
-| system_search | >= 2 steps | 4 | | | signoff sim | met |
-| search_first_step (project) | 1 | 1 | | | signoff sim | met |
-| search_gains (project) | >= 2 | 2 | | | signoff sim | met |
+| pce (-8 dBm, 60 kOhm, best code) | >= 20% | 25.58% | 26.61% | 24.19% | CI | met |
+| pce_typical (stretch) | >= 30% | 25.58% | | | CI | stretch, not met |
+| rail_mid_code | >= 1.3 V | 1.559 V | 1.571 V | 1.517 V | CI | met |
+| best_code (project) | 14 to 18 | 15 | 14 | 16 | CI | met |
+| input_peak_8dbm (project, at the best code) | <= 1.95 V | 2.113 V | 2.146 V | 2.080 V | CI | pending |
+| rail_low_power (-12 dBm, 200 kOhm) | >= 1.3 V | 1.401 V | 1.422 V | 1.352 V | CI | met |
+| tank_resonance (project) | 891 to 909 MHz | 903.2 MHz | 899.4 MHz | 908.1 MHz | CI | met |
+| rail_high_power (-6 dBm, 200 kOhm) | 1.75 to 1.95 V | 1.816 V | 1.820 V | 1.802 V | CI | met |
+| surge_peak (project) | <= 1.95 V | 1.817 V | 1.822 V | 1.803 V | CI | met |
+| input_peak (project, -6 dBm) | <= 1.95 V | 2.332 V | 2.316 V | 2.347 V | CI | pending |
+| startup | <= 20 us | 2.16 us | 2.94 us | 2.21 us | CI | met |
+| reset_release (10 and 100 us ramps) | 1.05 to 1.25 V | 1.135 to 1.157 V | 1.141 to 1.161 V | 1.128 to 1.153 V | CI | met |
+| reset_release_mismatch (20 samples, both ramps) | 1.05 to 1.25 V | 1.123 to 1.176 V | | | CI | met |
+| reset_low_rail (project) | <= 0.2 | 9.4e-5 | 3.8e-4 | 7.4e-5 | CI | met |
+| clamp_mismatch (20 samples) | 1.75 to 1.95 V | 1.809 to 1.857 V | | | CI | met |
+| limiter_stability (worst over shunt current) | >= 45 deg | 85.1 deg | 84.7 deg | 85.5 deg | CI | met |
+| idle_current | <= 2 uA | 0.663 uA | | | CI | met |
+| comparator_offset (sigma, 30 samples) | <= 6 mV | 2.63 mV | 2.49 mV | 2.85 mV | CI | met |
+| system_rail (with logic, coil +5%, at 22 us) | >= 1.3 V | 1.501 V | | | CI | met |
+| system_search | >= 2 steps | 4 | | | CI | met |
+| search_first_step (project) | 1 | 1 | | | CI | met |
+| search_gains (project) | >= 2 | 2 | | | CI | met |
+| rectifier_rail (rectifier alone, extracted) | >= 1.3 V | 1.436 V | 1.474 V | 1.408 V | CI | met |
+| bank_step (bank alone, extracted) | 1.3 to 1.8% | 0.721% | 0.819% | 0.521% | CI | pending |
 | model, calibration, logic and flow rows | | | | | | not built, pending |
 
-The CI run of this tree is summarised in the CI section below.
+The same RF rows on the schematic before the rectifier was drawn (standalone): pce 25.53,
+26.56 and 24.17%, best code 15, 14 and 16, rail_low 1.400, 1.420 and 1.351 V at 903.2, 899.2
+and 908.3 MHz, rail_high 1.816, 1.820 and 1.802 V, startup 2.17, 3.04 and 2.22 us at tt,
+ss_cold and ff_hot. The extracted rectifier with the fixed tank cut from 10 to 8.45 um a gate
+device gives the same best codes, rails within 3 mV, PCE within 0.05 points and start-up
+within 0.1 us.
 
-The plot below is from `make system-plot` on this tree (signoff sim of the system bench at
-tt). The reset holds rst_n low from the first carrier cycle and releases at 1.149 V; the search
+The plot below is from `make system-plot` on the tree before the rectifier was drawn (signoff
+sim of the system bench at tt, schematic; the CI run of this tree reads the same 1.501 V rail
+and 4 steps). The reset holds rst_n low from the first carrier cycle and releases at 1.149 V; the search
 rejects code 17 (6 to 11 us), then keeps 15 and 14 on a higher rail each time and steps to 13
 at 21 us, where the run ends. The spike to 31 at 11 us is the plot reading the five code bits
 while they change at slightly different times; the rail shows no dip at that carry step.
 
 ![Power-up and search at typical](doc/system_tt.png)
 
-Checks made once outside CI (standalone runs, schematic, typical unless named):
+Checks made once outside CI (standalone runs, schematic, on the tree before the rectifier was
+drawn, typical unless named):
 
 - Settle check (design review R4): pce at code 16 started 5% above and 5% below the final rail
   read 24.673% and 24.672%, a spread of 0.004% against 1% (`scripts/settle_check.py`).
@@ -78,7 +89,8 @@ Checks made once outside CI (standalone runs, schematic, typical unless named):
   dipped by 5 mV, from 1.347 V to 1.342 V, against the reset's falling threshold of 0.99 V
   (run with the 288 nH coil used before the nominal coil moved to 284 nH).
 
-Crossings (standalone, schematic, once outside CI). ss_low is slow transistors with low
+Crossings (standalone, schematic, once outside CI, on the tree before the rectifier was drawn).
+ss_low is slow transistors with low
 capacitance at 0 C, ff_high fast with high capacitance at 70 C, ff70 fast at 70 C with the
 locked ff_hot capacitance and a 1.3 V rail for the blocks on the rail:
 
@@ -112,7 +124,8 @@ capacitance-only extraction and one row on the block alone:
 The rectifier's rows are placed A B B A, NMOS below and PMOS above, each device in a guard ring
 tied to its source. rf_p runs above each row and rises on the left, rf_n runs below it and
 rises on the right. The extraction adds 5.10 fF from rf_p and 4.87 fF from rf_n to the
-supplies and 1.79 fF between them, and the fixed tank capacitor was cut by the same amount.
+supplies and 1.79 fF between them, and the fixed tank capacitor was cut to bring the
+mid-code resonance back (design notes, "Drawn rectifier in the tank").
 rectifier_rail is the rail across 200 kOhm at -12 dBm behind the source and nominal coil,
 with a kit MIM on each side swept over 8.6 to 11 um to stand in for the search (1.436, 1.474
 and 1.408 V at tt, ss_cold and ff_hot, `signoff run signoff/rectifier.toml`). The planted
@@ -190,6 +203,8 @@ machine's eight cores.
 | por | deck | rail ramps of 10 and 100 us | release_v, low_ratio | 3 s |
 | offset | deck | hold and comparator at 1.4 V, ramped step | offset_mv | 10 s |
 | iq | deck | por, comparator, hold, limiter and bias at 1.5 V, clock running | iq_ua | 7.5 s |
+| rail (rectifier.toml) | deck | extracted rectifier behind the source and coil, -12 dBm, 200 kOhm, 12 MIM tank sizes | rail_v, tank_w_um | about 30 s |
+| step (tuning_bank.toml) | deck | extracted bank at 1.7 V peak, rail held at 1.35 V, codes 0, 15, 16, 17 and 31 | step_pct, cap and Q at each code | 122 to 127 s |
 
 Outside CI: `benches/carry_step.sp` (12 min) and `scripts/settle_check.py` (14 min for two
 runs), each run once at typical.
@@ -199,11 +214,14 @@ the bridge alone.
 
 ## CI
 
-`.ci/run` installs make, patch and the Python packages, checks that ngspice, Icarus and
-signoff are on the PATH, and runs `make check`. The CI run of this landing took 33 min 15 s of wall time on 8 cores
-(133 min of CPU), ending SIGNOFF OPEN with every failure on the pending list. The planted POR
-fault (`tests/faults/por_tap_low.patch`) was caught: reset_release fails with the tap one
-segment low (1.27 to 1.29 V at typical in a `signoff sim` of a patched copy).
+`.ci/run` installs make, patch and the Python packages, checks that ngspice, Icarus, Magic,
+signoff and the sky130A Magic setup are present, and runs `make check`. The CI run of this
+tree on a clean clone (2026-12-24, with an empty HOME) took 26 min 8 s of wall time on 8 cores
+and 86.9 CPU-minutes (user and system time of `.ci/run` and everything it started, from
+`/usr/bin/time -v`). It ended SIGNOFF PASS for the rectifier, SIGNOFF OPEN for the bank and
+SIGNOFF OPEN for the top, with every failure on the pending list. Both planted faults were
+caught: the rectifier's missing gate via fails lvs, and the reset's divider tap one segment
+low fails reset_release.
 
 ## Notes
 
