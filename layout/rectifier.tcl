@@ -2,38 +2,28 @@
 snap internal
 
 proc rect {layer x0 y0 x1 y1} {
-    box $x0 $y0 $x1 $y1
+    box [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
     paint $layer
 }
 
 # DEVICES
 # One guard ring a device, tied to its source. Rings of neighbours overlap by their width,
 # so each row's ring is one piece and carries the row's supply.
-set pitch 386
 set columns {-579 -193 193 579}
 set nmos_y 0
 set pmos_y 800
 
-proc device_cell {name kind} {
+proc device_cell {name device width} {
     load $name -silent
-    if {$kind eq "n"} {
-        set p [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults]
-        dict set p w 0.5
-    } else {
-        set p [sky130::sky130_fd_pr__pfet_01v8_defaults]
-        dict set p w 2
-    }
+    set p [sky130::sky130_fd_pr__${device}_defaults]
+    dict set p w $width
     dict set p l 0.5
-    if {$kind eq "n"} {
-        sky130::sky130_fd_pr__nfet_01v8_lvt_draw $p
-    } else {
-        sky130::sky130_fd_pr__pfet_01v8_draw $p
-    }
+    sky130::sky130_fd_pr__${device}_draw $p
     save $name
 }
 
-device_cell rectifier_nfet n
-device_cell rectifier_pfet p
+device_cell rectifier_nfet nfet_01v8_lvt 0.5
+device_cell rectifier_pfet pfet_01v8 2
 load rectifier -silent
 
 proc device {name x y} {
@@ -47,35 +37,22 @@ set row {{A 1} {B 1} {B -1} {A -1}}
 
 # half: half the channel width; bus_p above the row, bus_n below
 proc wire_device {x y half type side} {
-    set drain [expr {$x + $side * 79}]
-    set source [expr {$x - $side * 79}]
-
     # source to ring
-    if {$side > 0} {
-        rect locali [expr {$x - 176}] [expr {$y - 30}] [expr {$x - 96}] [expr {$y + 30}]
-    } else {
-        rect locali [expr {$x + 96}] [expr {$y - 30}] [expr {$x + 176}] [expr {$y + 30}]
-    }
+    rect locali [expr {$x - $side * 176}] [expr {$y - 30}] [expr {$x - $side * 96}] [expr {$y + 30}]
 
     # drain via, widened outwards from the contact strip
-    if {$side > 0} {
-        set d0 [expr {$x + 56}]; set d1 [expr {$x + 140}]
-        set v0 [expr {$x + 66}]; set v1 [expr {$x + 118}]
-    } else {
-        set d0 [expr {$x - 140}]; set d1 [expr {$x - 56}]
-        set v0 [expr {$x - 118}]; set v1 [expr {$x - 66}]
-    }
-    rect metal1 $d0 [expr {$y - 32}] $d1 [expr {$y + 32}]
-    rect via1 $v0 [expr {$y - 26}] $v1 [expr {$y + 26}]
-    set riser [list [expr {$v0 - 6}] [expr {$v1 + 6}]]
+    rect metal1 [expr {$x + $side * 56}] [expr {$y - 32}] [expr {$x + $side * 140}] [expr {$y + 32}]
+    rect via1 [expr {$x + $side * 66}] [expr {$y - 26}] [expr {$x + $side * 118}] [expr {$y + 26}]
+    set riser0 [expr {$x + $side * 60}]
+    set riser1 [expr {$x + $side * 124}]
 
     # A: drain up to bus_p, gate down to bus_n; B the mirror
     if {$type eq "A"} {
-        rect metal2 {*}[lindex $riser 0] [expr {$y - 32}] [lindex $riser 1] [expr {$y + 300}]
+        rect metal2 $riser0 [expr {$y - 32}] $riser1 [expr {$y + 300}]
         gate_via $x [expr {$y - $half - 90}] [expr {$y - $half - 38}] [expr {$y - $half - 96}] [expr {$y - $half - 32}]
         rect metal2 [expr {$x - 32}] [expr {$y - 300}] [expr {$x + 32}] [expr {$y - $half - 38}]
     } else {
-        rect metal2 {*}[lindex $riser 0] [expr {$y - 300}] [lindex $riser 1] [expr {$y + 32}]
+        rect metal2 $riser0 [expr {$y - 300}] $riser1 [expr {$y + 32}]
         gate_via $x [expr {$y + $half + 38}] [expr {$y + $half + 90}] [expr {$y + $half + 32}] [expr {$y + $half + 96}]
         rect metal2 [expr {$x - 32}] [expr {$y + $half + 38}] [expr {$x + 32}] [expr {$y + 300}]
     }
