@@ -385,6 +385,10 @@ sim, extracted rectifier). At 8.45 um rail_low reads 1.401 V at 903.2 MHz (tt) a
 908.1 MHz (ff_hot), and ss_cold's best code is 14 again, 4.5 mV over code 13. The window
 between tank_resonance at ff_hot and best_code at ss_cold is about a third of a code wide.
 
+The rectifier's own bench measures each swept tank size over 4 to 5 us. At the best size at
+typical the rail read 1.4362 V both there and over 7 to 8 us of a longer run (signoff sim,
+extracted, run once outside CI), so the shorter record is settled.
+
 The two nets can't be exact mirror images of each other in a cross-coupled pair placed for a
 common centroid, because each net touches devices on both sides of any axis of symmetry and
 would have to cross it where the other net crosses. The layout is mirror-symmetric for each
