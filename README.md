@@ -215,11 +215,11 @@ the bridge alone.
 ## CI
 
 `.ci/run` installs make, patch and the Python packages, checks that ngspice, Icarus, Magic,
-signoff and the sky130A Magic setup are present, and runs `make check`. Two CI runs of this
-tree on clean clones (2026-12-24 and 25, with an empty HOME; the second after a documentation
-change and a bank script tidy that draws the same shapes) took 26 min 8 s and 26 min 42 s of
-wall time on 8 cores, and 86.9 and 84.2 CPU-minutes (user and system time of `.ci/run` and
-everything it started, from `/usr/bin/time -v`), with the same figures. Each ended SIGNOFF PASS for the rectifier, SIGNOFF OPEN for the bank and
+signoff and the sky130A Magic setup are present, and runs `make check`. Three CI runs on clean clones with an empty HOME (2026-12-24 and 25) gave the
+same figures. The last, on the tree as committed here, took 25 min 32 s of wall time on 8
+cores and 82.1 CPU-minutes (user and system time of `.ci/run` and everything it started, from
+`/usr/bin/time -v`); the two before it, on the same circuits and layout shapes, took 26 min
+8 s and 26 min 42 s, and 86.9 and 84.2 CPU-minutes. Each ended SIGNOFF PASS for the rectifier, SIGNOFF OPEN for the bank and
 SIGNOFF OPEN for the top, with every failure on the pending list. Both planted faults were
 caught: the rectifier's missing gate via fails lvs, and the reset's divider tap one segment
 low fails reset_release.
