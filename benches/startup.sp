@@ -24,8 +24,8 @@ save vrail rst_n
 * The run ends at release, so a late release costs the whole 20 us.
 stop when v(rst_n) > 0.8
 run
-meas tran release_us when v(rst_n)=0.8 rise=1
-let release_us = release_us*1e6
+meas tran release_s when v(rst_n)=0.8 rise=1
+let release_us = release_s * 1e6
 echo "release_us = $&release_us"
 .endc
 .end

@@ -28,11 +28,12 @@ let caps = vector(5)
 let qs = vector(5)
 let index = 0
 
-* 50 points a carrier period, 20 periods taken after 300 ns
+* 50 points a carrier period, 20 periods taken after 1 us
+* The open plates pump up over the first microsecond, and the capacitance with them.
 foreach value 0 15 16 17 31
   alterparam code = $value
   reset
-  tran 22.2222222p 322.222222n 300n 22.2222222p
+  tran 22.2222222p 1022.222222n 1000n 22.2222222p
   linearize
   let last = length(time) - 2
   let phase = omega * time[0,last]

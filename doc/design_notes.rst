@@ -154,7 +154,8 @@ the swing is therefore in series with gate capacitance. Each gate unit's switch 
 device beside a low-VT one. The native switch is on with no drive, so the tank sits at code
 16 from the first carrier cycle; this replaced the auxiliary bridge, and the drivers now run
 from the rail. An open gate group is lifted by a low-VT follower from the rail and held by
-clamp diodes, so the native switch stays off and no plate peaks over 1.95 V.
+clamp diodes, so the native switch stays off and no plate peaks over 1.95 V. (Both halves
+later moved onto a shared bus, see "Bank on a shared bus".)
 
 Three flat series capacitors, each in series with a unit's MIM, and MIM alone were tried first
 and dropped, on the same tank harness (1.7 V peak, rail held at 1.35 V):
@@ -395,30 +396,29 @@ would have to cross it where the other net crosses. The layout is mirror-symmetr
 net about the block's centre line, and the two nets have the same length and layers of wire;
 their capacitance differs by 5%.
 
-Drawn bank
-----------
+First drawn bank
+----------------
 
-The bank is drawn by ``layout/tuning_bank.tcl``: a gate unit cell and a MIM-pair unit cell,
-each repeated in groups of 1, 2, 4 and 8, with a dummy unit at both ends of each half, and a
-decode of a PMOS row over an NMOS row on fixed met2 tracks. It is 297.6 x 110.8 um and passes
-DRC and LVS (``signoff run signoff/tuning_bank.toml``). A first cut with 2 um met4 buses along
+The first bank layout had a gate unit cell and a MIM-pair unit cell, each repeated in groups of
+1, 2, 4 and 8, with a dummy unit at both ends of each half, and a decode of a PMOS row over an
+NMOS row on fixed met2 tracks. It was 297.6 x 110.8 um and passed DRC and LVS. A first cut with 2 um met4 buses along
 a 413 um row put 36 to 38 fF from each RF net to vss. With 0.5 um strips through the MIM tops
 it is about 20.5 fF a side, of which about 14 fF is the MIMs' own top plates over the
 substrate.
 
-Its extraction about doubles the bank. The bank's own bench (fundamental admittance at 900
-MHz, 1.7 V peak, rail held at 1.35 V, ``benches/tuning_bank_step.sp``) reads 141.5 fF at code
+Its extraction about doubled the bank. The bank's own bench (fundamental admittance at 900
+MHz, 1.7 V peak, rail held at 1.35 V, ``benches/tuning_bank_step.sp``, then read after 300 ns)
+read 141.5 fF at code
 16 and steps of 0.97 and 0.79 fF at typical, against 62.2 fF and 1.56 and 1.63 fF on the
-schematic. With every parasitic capacitor removed from the extracted netlist the bank reads
-62.2 fF again, and with only the RF nets' capacitance kept it reads 73.0 fF, so about 68 fF
+schematic. With every parasitic capacitor removed from the extracted netlist the bank read
+62.2 fF again, and with only the RF nets' capacitance kept it read 73.0 fF, so about 68 fF
 sits on the gate units' inner nodes. Each gate unit tunes with about 9 fF of native gate
 behind its MIM, and the wiring on its MIM's bottom plate, its gate node and its plates adds
 about 4, 4.5 and 12 fF; the pair unit's plate adds about 7 fF. The lower half's scheme, a
-small gate capacitance switched behind a large MIM, can't be drawn with wiring that small, so
-the bank must be redesigned before the top runs on it (pending, layout_tuning_bank and
-bank_step). The top is still simulated on the bank's schematic.
+small gate capacitance switched behind a large MIM, can't be drawn with wiring that small.
+This was the first of three recorded attempts at bank_step on the extracted bank.
 
-On the schematic too the step misses the 1.3 to 1.8% of the tank that the search needs at the
+On the schematic too the step missed the 1.3 to 1.8% of the tank that the search needs at the
 corners: 1.425% at tt, 1.293% at ss_cold (the down step) and 1.171% at ff_hot (the up step,
 1.28 fF). The down step is a gate unit, which follows the MOS corner, and the up step is a
 MIM unit, which follows the MIM corner, so the two move apart at the corners.
@@ -427,3 +427,107 @@ Magic counts part of each MIM twice. It keeps the MIM's capm layer on a plane of
 which does not shield met3 from met4, so it extracts met4-over-met3 area capacitance under the
 capm (about 2.2 fF under a 5.5 um MIM, 3.4% of the device) beside the MIM device itself. This
 was found on an extraction of a single MIM and is left in the figures above.
+
+Bank on a shared bus
+--------------------
+
+The bank no longer has an inner node for each unit. On each side a stack of four 15 x 15 um
+MIMs feeds a bus, which is clamped near vref at its lowest point like the fixed part's gate
+node, and every unit's gate hangs on the bus through its group's poly resistor. A unit is a
+native thick-oxide gate (l = 0.8 um) whose source and drain are its group's plate, and closing
+the switch between the p and n plates puts the gate across the port. The upper half is made of
+the same units with a low-VT switch only, so it is open with no drive, and both steps at mid
+code are one gate unit that follows the same corner. Once the rail is up an open group of either
+half is lifted by its follower and clamps, and above that level its plates float on their own
+junctions.
+
+An open unit's channel still forms near each peak of the bus swing and takes its charge from
+the plates, so an open unit keeps its gate in series with everything that its plates see. Every
+femtofarad on a plate shrinks the step, which is why the first drawn bank's 12 fF a plate
+halved it.
+
+We tried these units on the bank's own bench (1.7 V peak, rail held at 1.35 V, schematic; steps
+down from 16 and up from 16 in fF, then the bank at code 16 at tt and its change at ss_cold
+and ff_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Units
+     - Record
+     - tt
+     - ss_cold
+     - ff_hot
+     - Code 16
+   * - 3.5/0.5 um, switches 2 um, upper half not lifted, MIMs 12 um
+     - 300 ns
+     - 1.31, 1.14
+     - 1.18, 1.06
+     - 1.44, 1.22
+     - 62.5 fF, +1.0%, -2.0%
+   * - 4.4/0.5 um, switches 3 um, upper half lifted, MIMs 15 um
+     - 1 us
+     - 1.78, 1.87
+     - 1.53, 1.75
+     - 1.93, 2.07
+     - 73.7 fF, +1.7%, -2.3%
+   * - 2.6/0.8 um, lower switch 3 um, upper switch 2 um
+     - 1 us
+     - 1.71, 1.87
+     - 1.60, 1.74
+     - 1.88, 2.03
+     - 62.3 fF, +1.3%, -1.6%
+
+Lifting the upper half raised its step from 1.49 to 1.90 fF (4.7 um units, 300 ns record).
+Holding open plates at the rail through a PMOS, instead of letting them float, gave steps near
+1.9 fF but a Q of 7 to 16 at code 0 and 24 to 47 at code 16, because the channel then forms
+near threshold at every peak and draws its charge through the channel resistance. It was
+dropped. The open plates pump up over about a microsecond, and an open unit's capacitance falls
+with them, so the bench now reads its 20 periods after 1 us instead of 300 ns.
+
+In the top, on the bank's schematic, the 0.8 um unit moves the mid-code resonance by -2.3 and
++5.5 MHz from tt to ss_cold and ff_hot, against -6.3 and +8.3 MHz with the 0.5 um unit
+(signoff sim of rail_low, extracted rectifier). On the bank's schematic the built units step
+by 1.79 and 1.85 fF at tt, 1.72 and 1.69 fF at ss_cold and 1.97 and 2.02 fF at ff_hot, where the
+larger step is 1.85% of the tank (signoff sim of the step bench on the schematic).
+
+The fixed part went from 8.45 to 6.9 um a gate device, which put the mid-code resonance at
+900.6, 898.1 and 906.3 MHz and the best code at 15, 15 and 16 at tt, ss_cold and ff_hot
+(signoff sim of rail_low and pce, extracted rectifier, schematic bank). rail_low reads 1.369,
+1.385 and 1.336 V, 15 to 37 mV below the old bank's, because the closed units' switches and
+channel resistance give the bank a Q of about 137 at code 16 against about 290 before.
+
+Drawn, the bank is 141.3 x 86.0 um. One row of unit columns carries the p half above each
+column's axis and the n half below it, the buses and control lines run above and below the
+row, and the two MIM stacks lie outside them. Each plate stays on li inside its column and
+meets the other plate only across the switch and start device. The unit's devices, resistor
+and ties are painted from the kit's layers instead of placed from its generators, because the
+generators' guard rings and contact heads would have loaded the plates and the bus. The
+extraction puts 1.2 to 1.4 fF on a plate a unit, against about 12 fF in the first drawn bank.
+
+On this drawing with the 2.6 um units, bank_step read 1.456, 1.2998 and 1.614% at tt, ss_cold
+and ff_hot (signoff sim of the step bench, extracted). The down step at ss_cold lost 11% to
+the layout (1.42 fF against 1.60 fF), against 6% for the up step, because the lower unit's
+plate also carries the native start device. The lower units are now 2.68 um wide, the widest
+that fits between the clamp and the resistor in the column, and the start device is 2 um a
+unit instead of 3 um, which leaves the bank at code 16 unchanged but for the wider units.
+On the drawing with these units bank_step reads 1.531, 1.408 and 1.687% at tt, ss_cold and
+ff_hot, and all six steps at mid code lie between 1.41 and 1.74% of the tank (signoff sim of the
+step bench, extracted). This third recorded attempt meets the row.
+
+The top can't use the drawn bank yet. Its extraction reads 98.0 fF at code 16 against
+63.7 fF on the schematic (tt), because about 40 fF a side lies between each bus and vss (the
+MIM bottom plates over the substrate and the bus trunk along the row), the gate nets add about
+0.6 fF a unit to vss, and each RF net about 5 fF. Behind the bus MIMs that is about 35 fF
+across the port. It leaves no room in the 110 fF tank for the rectifier (about 14 fF with its
+wiring) and the RF shunt, and being passive it moves with the capacitor corner. The top is
+therefore still simulated on the bank's schematic (pending, layout_tuning_bank). Putting the
+bus on the MIMs' top plates would move the bottom plates' share onto the RF nets, where it
+counts the same. The reduction has to come from a smaller stack, which raises the MIM's weight
+at the corners, or from placing the units under the stack.
+
+The poly resistor that stands for a unit's channel and gate-finger resistance is drawn, so on
+silicon a unit would carry its real channel and fingers on top of it (about 103 Ohm each), and
+the bank's series resistance at mid code would be about twice what the extracted netlist
+simulates. The kit's cards give no channel resistance, and a capacitance-only extraction gives
+no finger resistance, so no run here can show the difference.

@@ -141,8 +141,10 @@ cover them are this project's; the figures they quote are in the design notes an
      - fatal
      - ``tank_capacitor``: native gate capacitance held in strong inversion behind a MIM,
        with a hand estimate of its channel resistance as a kit poly resistor (about 0.9 uS at
-       code 16). The bank's MIM weight at mid code is cut by gate units below code 16 and
-       MIM units above it. No near-threshold MOS or varactor is used.
+       code 16). Every bank unit is native gate capacitance on a bus fed through one MIM
+       stack a side, and an open unit's plates float, because plates held at the rail let
+       the channel form near threshold (Q about 10). No near-threshold MOS or varactor is
+       used.
      - project row tank_resonance at every corner; rail_low at every corner; the tank table
        in the design notes
    * - C2

@@ -1,24 +1,27 @@
 #!/usr/bin/env python3
-"""Types out circuit/tuning_bank.spice: the segmented MIM bank is too regular to write by hand."""
+"""Types out circuit/tuning_bank.spice: the segmented gate-capacitance bank is too regular to write by hand."""
 import sys
 
-# LOWER HALF, GATE UNITS
-# A large MIM in series with native thick-oxide gate capacitance on each side. The gate
-# takes nine tenths of the swing, so the MIM's corner reaches the unit at a tenth of its
-# weight. These units are all closed at code 16.
-GATE_MIM = "sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5"
-GATE_MODEL = "nfet_03v3_nvt"
-GATE_W = 4
-GATE_L = 0.5
-GATE_START_W = 3
-GATE_SWITCH_W = 3
+# BUS
+# One MIM stack a side feeds a bus that carries every unit's gate. The bus takes more than nine
+# tenths of the swing, so the MIM's corner reaches the bank at under a tenth of its weight.
+BUS_MIM = "sky130_fd_pr__cap_mim_m3_1 w=15 l=15"
+BUS_MIMS = 4
+
+# UNITS
+# Native thick-oxide gate capacitance, switched by shorting its plates across the port.
+# An open unit keeps its overlap and its plates' junctions, which follow the MOS corner, so the
+# gate is long for its area (the mid-code bank moves 2.9% from ss_cold to ff_hot, 4.0% at 0.5 um).
+UNIT_MODEL = "nfet_03v3_nvt"
+LOWER_UNIT_W = 2.68        # the start device's junction sits on these plates
+UPPER_UNIT_W = 2.6
+UNIT_L = 0.8
+POLY_SHEET = 48.2
+CHANNEL_SHEET = 3600
+START_W = 2
+LOWER_SWITCH_W = 3
+UPPER_SWITCH_W = 2        # open at mid code, so less junction on the plates
 LIFT_W = 0.5
-
-# UPPER HALF, MIM UNITS
-# Two MIMs in series on each side. These units are all open at code 16.
-PAIR_MIM = "sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1"
-PAIR_SWITCH_W = 3
-
 
 
 def mosfet(name, d, g, s, b, model, w, l, diffusion=0.29, fingers=1):
@@ -41,6 +44,35 @@ def nand(add, out, a, b):
     add(mosfet(f"xnand_{out}_nb", f"{out}_mid", b, "vss", "vss", "nfet_01v8", 0.42, 0.15))
 
 
+def unit_loss_width(unit_w):
+    """Poly width that stands for one unit's channel and gate-finger resistance."""
+    channel = CHANNEL_SHEET * UNIT_L / (12 * unit_w)
+    finger = POLY_SHEET * (unit_w / 2) / UNIT_L / 3 / 2
+    return POLY_SHEET / (channel + finger)
+
+
+def group(add, tag, units, control, started):
+    unit_w = LOWER_UNIT_W if started else UPPER_UNIT_W
+    loss_w = unit_loss_width(unit_w) * units
+    if started:
+        add(mosfet(f"xstart_{tag}", f"plate_{tag}_p", control, f"plate_{tag}_n", "vss", "nfet_03v3_nvt",
+                   START_W * units, 0.5, 0.5, units))
+    add(mosfet(f"xlift_{tag}", "vrail", f"{control}_off", f"lift_{tag}", "vss", "nfet_01v8_lvt",
+               LIFT_W * units, 0.15))
+    switch_w = LOWER_SWITCH_W if started else UPPER_SWITCH_W
+    add(mosfet(f"xswitch_{tag}", f"plate_{tag}_p", control, f"plate_{tag}_n", "vss", "nfet_01v8_lvt",
+               switch_w * units, 0.15))
+    for side in ("p", "n"):
+        add(mosfet(f"xtie_{tag}_{side}", f"plate_{tag}_{side}", control, "vss", "vss", "nfet_01v8", 0.42, 0.5))
+        add(mosfet(f"xclamp_{tag}_{side}", f"lift_{tag}", f"lift_{tag}", f"plate_{tag}_{side}", "vss",
+                   "nfet_01v8_lvt", LIFT_W * units, 0.15))
+        add(f"xloss_{tag}_{side} bus_{side} gate_{tag}_{side} sky130_fd_pr__res_generic_po "
+            f"w={loss_w:.3g} l=1")
+        add(mosfet(f"xunit_{tag}_{side}", f"plate_{tag}_{side}", f"gate_{tag}_{side}", f"plate_{tag}_{side}",
+                   "vss", UNIT_MODEL, unit_w * units, UNIT_L, 0.5, units))
+    add("")
+
+
 def main():
     lines = []
     add = lines.append
@@ -48,72 +80,51 @@ def main():
     add(".subckt tuning_bank rf_p rf_n vrail vss vref rst_n b4 b3 b2 b1 b0")
     add("")
     add("* DECODE")
-    add("* While rst_n is low the code is forced to 16. Below 16 the gate units count the code,")
-    add("* from 16 up they are all closed and the MIM units count the rest.")
-    add("* The drivers run from the rail. The gate units need no drive to be closed, so code 16")
+    add("* While rst_n is low the code is forced to 16. Below 16 the lower units count the code,")
+    add("* from 16 up they are all closed and the upper units count the rest.")
+    add("* The drivers run from the rail. The lower units need no drive to be closed, so code 16")
     add("* is in place from the first carrier cycle, and low-VT PMOS follow a rail from 0.5 V.")
     inverter(add, "b4_n", "b4")
     nand(add, "upper", "b4_n", "rst_n")
-    inverter(add, "upper_n", "upper")
+    inverter(add, "upper_off", "upper")
     for bit in range(4):
         nand(add, f"low{bit}_n", f"b{bit}", "rst_n")
         inverter(add, f"low{bit}", f"low{bit}_n")
-        nand(add, f"gate{bit}", f"low{bit}_n", "upper_n")
-        nand(add, f"pair{bit}_n", f"low{bit}", "upper")
-        inverter(add, f"pair{bit}", f"pair{bit}_n")
+        nand(add, f"lower{bit}", f"low{bit}_n", "upper_off")
+        inverter(add, f"lower{bit}_off", f"lower{bit}")
+        nand(add, f"high{bit}_off", f"low{bit}", "upper")
+        inverter(add, f"high{bit}", f"high{bit}_off")
     add("")
-    add("* GATE UNITS")
-    add("* Each gate node is clamped near vref at its lowest point, and a native gate is fully")
-    add("* inverted from 0.2 V, so it holds its capacitance over the whole cycle and before any")
-    add("* bias has built up. The kit's cards carry no gate or channel resistance: 3.6 kOhm a")
-    add("* square (model, tt, over the swing) over 0.5/(12 x 4 um) and two 2 um poly fingers")
-    add("* contacted at both ends come to about 45 Ohm a unit, added a group at a time.")
+    add("* BUS")
+    add("* Each bus is clamped near vref at its lowest point, and a native gate is fully inverted")
+    add("* from 0.2 V, so a closed unit holds its capacitance over the whole cycle and before any")
+    add("* bias has built up.")
+    for side in ("p", "n"):
+        for index in range(BUS_MIMS):
+            add(f"xmim_{index}_{side} rf_{side} bus_{side} {BUS_MIM}")
+        add(mosfet(f"xhold_{side}", "vref", "vref", f"bus_{side}", "vss", "nfet_01v8_lvt", 1, 0.15))
+    add("")
+    add("* LOWER UNITS")
+    add("* The kit's cards carry no gate or channel resistance: 3.6 kOhm a square (model, tt, over")
+    add(f"* the swing) over {UNIT_L:g}/(12 x {LOWER_UNIT_W:g} um) and two poly fingers contacted at one end stand")
+    add("* as a poly resistor from the bus, a group at a time.")
     add("* The native switch closes these units while the rail is still at 0 V, so the tank starts")
-    add("* near its code-16 tuning. At 3 um a unit it holds the power-up port conductance near the")
-    add("* bridge's own (at 1 um it added 30 uS and the rail stalled near 0.3 V); a low-VT switch")
-    add("* beside it shares the current once the drivers are up. To open a group its plates are")
-    add("* lifted to two drops below the rail, which holds the native switch at -0.5 V or less and")
-    add("* keeps an open plate's peak under 1.95 V.")
-    groups = [(f"gate{bit}", f"gate{bit}_off", 1 << bit) for bit in range(4)] + [("upper", "upper_n", 1)]
-    for index, (control, control_off, units) in enumerate(groups):
-        tag = f"g{index}"
-        add(f"* gate group {index}, {units} unit{'s' if units > 1 else ''}, closed by {control}")
-        if control_off != "upper_n":
-            inverter(add, control_off, control)
-        add(mosfet(f"xstart_{tag}", f"plate_{tag}_p", control, f"plate_{tag}_n", "vss", "nfet_03v3_nvt",
-                   GATE_START_W * units, 0.5, 0.5, units))
-        add(mosfet(f"xswitch_{tag}", f"plate_{tag}_p", control, f"plate_{tag}_n", "vss", "nfet_01v8_lvt",
-                   GATE_SWITCH_W * units, 0.15))
-        add(mosfet(f"xlift_{tag}", "vrail", control_off, f"lift_{tag}", "vss", "nfet_01v8_lvt", LIFT_W * units, 0.15))
-        for side in ("p", "n"):
-            add(mosfet(f"xtie_{tag}_{side}", f"plate_{tag}_{side}", control, "vss", "vss", "nfet_01v8", 0.42, 0.5))
-            add(mosfet(f"xclamp_{tag}_{side}", f"lift_{tag}", f"lift_{tag}", f"plate_{tag}_{side}", "vss",
-                       "nfet_01v8_lvt", LIFT_W * units, 0.15))
-            add(mosfet(f"xhold_{tag}_{side}", "vref", "vref", f"top_{tag}_{side}", "vss", "nfet_01v8_lvt",
-                       0.42, 0.15))
-            for unit in range(units):
-                add(f"xmim_{tag}_{unit}_{side} rf_{side} top_{tag}_{side} {GATE_MIM}")
-            resistance_w = 1.07 * units
-            add(f"xloss_{tag}_{side} top_{tag}_{side} gate_{tag}_{side} sky130_fd_pr__res_generic_po "
-                f"w={resistance_w:.4g} l=1")
-            add(mosfet(f"xgate_{tag}_{side}", f"plate_{tag}_{side}", f"gate_{tag}_{side}", f"plate_{tag}_{side}",
-                       "vss", GATE_MODEL, GATE_W * units, GATE_L, 0.5, units))
-        add("")
-    add("* MIM UNITS")
-    add("* unit: two 2.2 x 2.2 um MIMs in series on each side, switch Q above 100 at 3 um a unit")
+    add("* near its code-16 tuning. Too narrow a switch adds its resistance across the port before")
+    add("* the drivers are up (1 um beside the older 9 fF units added 30 uS and the rail stalled")
+    add("* near 0.3 V), so it is 2 um a unit. To open a group its plates are lifted to two drops")
+    add("* below the rail, which holds the native switch at -0.5 V or less.")
+    lower = [(f"lower{bit}", 1 << bit) for bit in range(4)] + [("upper", 1)]
+    for index, (control, units) in enumerate(lower):
+        add(f"* lower group {index}, {units} unit{'s' if units > 1 else ''}")
+        group(add, f"l{index}", units, control, True)
+    add("* UPPER UNITS")
+    add("* Open with no drive. Once the rail is up an open group is lifted like a lower one, and")
+    add("* above that its plates float on their own junctions and follow the gate. Plates held at")
+    add("* the rail instead let the channel form near threshold at every peak, and Q fell to 10.")
     for bit in range(4):
         units = 1 << bit
-        tag = f"m{bit}"
-        control = f"pair{bit}"
-        add(f"* MIM group {bit}, {units} unit{'s' if units > 1 else ''}")
-        add(mosfet(f"xswitch_{tag}", f"plate_{tag}_p", control, f"plate_{tag}_n", "vss", "nfet_01v8_lvt",
-                   PAIR_SWITCH_W * units, 0.15))
-        for side in ("p", "n"):
-            add(mosfet(f"xtie_{tag}_{side}", f"plate_{tag}_{side}", control, "vss", "vss", "nfet_01v8", 0.42, 0.5))
-            for unit in range(units):
-                add(f"xmim_{tag}_{unit}_{side}a rf_{side} mid_{tag}_{unit}_{side} {PAIR_MIM}")
-                add(f"xmim_{tag}_{unit}_{side}b mid_{tag}_{unit}_{side} plate_{tag}_{side} {PAIR_MIM}")
-        add("")
+        add(f"* upper group {bit}, {units} unit{'s' if units > 1 else ''}")
+        group(add, f"h{bit}", units, f"high{bit}", False)
     add(".ends")
     sys.stdout.write("\n".join(lines) + "\n")
 

@@ -110,16 +110,18 @@ asks at the locked corners, and rail_low still reads 1.403 V there. At ff_high t
 
 ## Layout
 
-The rectifier and the tuning bank are drawn by short Magic scripts from the PDK's device
-generators (`layout/rectifier.tcl`, `layout/tuning_bank.tcl`); `make layout` builds them into
-`build/layout/CELL/CELL.gds`, and `make layout-plot` renders the pictures below from those
-files with KLayout. Each block has its own configuration of kind analog, with DRC, LVS,
+The rectifier and the tuning bank are drawn by short Magic scripts (`layout/rectifier.tcl`,
+`layout/tuning_bank.tcl`). The rectifier, the bank's MIMs and its decode are placed from the
+PDK's device generators. The bank's unit devices, resistors and ties are painted from the
+kit's layers, because the generators' guard rings and contact heads would load the plates.
+`make layout` builds both into `build/layout/CELL/CELL.gds`, and `make layout-plot` renders
+the pictures below from those files with KLayout. Each block has its own configuration of kind analog, with DRC, LVS,
 capacitance-only extraction and one row on the block alone:
 
 | Block | Size | DRC, LVS | Own row (extracted, worst corner) | In the top |
 |---|---|---|---|---|
 | rectifier | 76.8 um2 | pass | rectifier_rail, at least 1.3 V: 1.408 V at ff_hot | extracted |
-| tuning_bank | 297.6 x 110.8 um | pass | bank_step, 1.3 to 1.8%: 0.521% at ff_hot | schematic (pending) |
+| tuning_bank | 141.3 x 86.0 um | pass | bank_step, 1.3 to 1.8%: 1.408% at ss_cold | schematic (pending) |
 
 The rectifier's rows are placed A B B A, NMOS below and PMOS above, each device in a guard ring
 tied to its source. rf_p runs above each row and rises on the left, rf_n runs below it and
@@ -133,11 +135,17 @@ layout fault (`tests/faults/rectifier_gate_via.patch`, one gate via1 left out) f
 
 ![Rectifier layout](doc/rectifier_layout.png)
 
-The bank's extraction about doubles its capacitance (141.5 fF against 62.2 fF at code 16,
-typical), because the wiring on the gate units' inner nodes is as large as the native gate
-capacitance that they switch, and one code step falls to 0.5 to 0.8% of the tank. The top is
-therefore simulated on the bank's schematic until the bank is redesigned (design notes, "Drawn
-bank").
+The bank is one row of unit columns between two stacks of four 15 x 15 um MIMs, one stack a
+side, each feeding the bus that carries every unit's gate. Each column holds a unit's p half
+above its axis and its n half below, with the switch (and in the lower half the native start
+device) on the axis, and each plate stays on li inside its column. The extraction puts 1.2 to
+1.4 fF on a plate a unit, and bank_step reads 1.531, 1.408 and 1.687% at tt, ss_cold and ff_hot
+(the smaller of the two steps at mid code, bank alone at 1.7 V peak, `signoff run
+signoff/tuning_bank.toml`). The drawn bank still can't go into the top. Its extraction reads
+98.0 fF at code 16 against 63.7 fF on the schematic, because about 40 fF a side lies
+between each bus and vss, mostly the MIMs' bottom plates over the substrate and the bus trunk.
+That fills the tank before the rectifier and the RF shunt are counted, so the top is simulated
+on the bank's schematic (design notes, "Bank on a shared bus").
 
 ![Tuning bank layout](doc/tuning_bank_layout.png)
 
@@ -179,10 +187,10 @@ pending list, `signoff/pending`, which `make check` prints first.
 The bench supplies the 1 MHz clock (1 kOhm, 1 ns edges), the 0.6 V reference (10 kOhm) and the
 100 nA bias (100 MOhm). Every RF bench drives the top from a floating 50 Ohm differential sine
 through two coil halves with Q = 30 (`benches/source.inc`). The nominal coil is 284 nH in all.
-The tank is the bridge, `tank_capacitor` (native gate capacitance behind MIM, about 26 fF) and
-the bank (about 62 fF at code 16). Below code 16 the bank counts with gate units (MIM in
-series with native gate capacitance), from 16 up with MIM units, so at mid code no MIM carries
-the swing on its own and the tank moves by about 1% at ss_cold and ff_hot.
+The tank is the bridge, `tank_capacitor` (native gate capacitance behind MIM, about 21 fF) and
+the bank (about 64 fF at code 16). Every unit of the bank is native gate capacitance on a bus
+fed through one MIM stack a side, so no MIM carries the swing on its own, and the tank moves
+by 0.6% at ss_cold and 1.3% at ff_hot.
 
 ## Benches
 
@@ -204,7 +212,7 @@ machine's eight cores.
 | offset | deck | hold and comparator at 1.4 V, ramped step | offset_mv | 10 s |
 | iq | deck | por, comparator, hold, limiter and bias at 1.5 V, clock running | iq_ua | 7.5 s |
 | rail (rectifier.toml) | deck | extracted rectifier behind the source and coil, -12 dBm, 200 kOhm, 12 MIM tank sizes | rail_v, tank_w_um | about 30 s |
-| step (tuning_bank.toml) | deck | extracted bank at 1.7 V peak, rail held at 1.35 V, codes 0, 15, 16, 17 and 31 | step_pct, cap and Q at each code | 122 to 127 s |
+| step (tuning_bank.toml) | deck | extracted bank at 1.7 V peak, rail held at 1.35 V, codes 0, 15, 16, 17 and 31, 20 periods after 1 us | step_pct, cap and Q at each code | STEP_CPU |
 
 Outside CI: `benches/carry_step.sp` (12 min) and `scripts/settle_check.py` (14 min for two
 runs), each run once at typical.
