@@ -521,10 +521,21 @@ MIM bottom plates over the substrate and the bus trunk along the row), the gate 
 0.6 fF a unit to vss, and each RF net about 5 fF. Behind the bus MIMs that is about 35 fF
 across the port. It leaves no room in the 110 fF tank for the rectifier (about 14 fF with its
 wiring) and the RF shunt, and being passive it moves with the capacitor corner. The top is
-therefore still simulated on the bank's schematic (pending, layout_tuning_bank). Putting the
-bus on the MIMs' top plates would move the bottom plates' share onto the RF nets, where it
-counts the same. The reduction has to come from a smaller stack, which raises the MIM's weight
-at the corners, or from placing the units under the stack.
+therefore still simulated on the bank's schematic (pending, layout_tuning_bank). This was the
+third recorded attempt to put a drawn bank into the top, after the first drawn bank and the
+same bus bank with 4.4 um units (107 fF at code 16 extracted).
+
+A 15 x 15 um MIM extracted alone puts 6.5 fF from its bottom plate and 1.5 fF from its top
+plate on the substrate (Magic, one device), so a stack carries about 1.4% of itself to vss on
+its bottom plate, and the bus trunk adds about 15 fF a side. Putting the bus on the top plates
+would move the bottom plates' share onto the RF nets, where it counts about the same. A
+smaller stack carries less, but the MIM's own weight grows. By a hand estimate the passive
+share of the drawn bank stays near a quarter for any stack size, against 7% on the schematic,
+so the mid-code tank would move by 1.5 to 2% with the capacitor corner on top of the open
+units' MOS share.
+The tank_resonance window (1% in frequency) can't hold that. The next attempt needs a
+different split, such as fewer units on the bus with a larger fixed part, or a bus plate that
+shields itself from the substrate.
 
 The poly resistor that stands for a unit's channel and gate-finger resistance is drawn, so on
 silicon a unit would carry its real channel and fingers on top of it (about 103 Ohm each), and
