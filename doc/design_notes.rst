@@ -382,9 +382,10 @@ between the blocks, which is not drawn. A cut of the fixed part's gate devices f
 8.6 um, with the loss resistor scaled with them, gave rail_low 1.398, 1.415 and 1.354 V with
 the resonance at 901.5, 897.8 and 906.3 MHz at tt, ss_cold and ff_hot, but the best code at
 -8 dBm fell to 14 at tt and 13 at ss_cold, where codes 13 and 14 were 0.3 mV apart (signoff
-sim, extracted rectifier). At 8.45 um rail_low reads 1.401 V at 903.2 MHz (tt) and 1.352 V at
-908.1 MHz (ff_hot), and ss_cold's best code is 14 again, 4.5 mV over code 13. The window
-between tank_resonance at ff_hot and best_code at ss_cold is about a third of a code wide.
+sim, extracted rectifier). At 8.45 um rail_low read 1.401 V at 903.2 MHz (tt) and 1.352 V at
+908.1 MHz (ff_hot), and ss_cold's best code was 14 again, 4.5 mV over code 13. The window
+between tank_resonance at ff_hot and best_code at ss_cold was about a third of a code wide.
+(With the bank on its shared bus the window is wider, see "Bank on a shared bus".)
 
 The rectifier's own bench measures each swept tank size over 4 to 5 us. At the best size at
 typical the rail read 1.4362 V both there and over 7 to 8 us of a longer run (signoff sim,
@@ -496,6 +497,12 @@ The fixed part went from 8.45 to 6.9 um a gate device, which put the mid-code re
 (signoff sim of rail_low and pce, extracted rectifier, schematic bank). rail_low reads 1.369,
 1.385 and 1.336 V, 15 to 37 mV below the old bank's, because the closed units' switches and
 channel resistance give the bank a Q of about 137 at code 16 against about 290 before.
+
+The coil check no longer holds. A code sweep at -12 dBm into 200 kOhm at typical reads 1.350,
+1.373, 1.368 and 1.335 V at codes 14 to 17 (rail_low deck with the code changed, run once,
+extracted rectifier, bank schematic), so code 15 is best by 4.9 mV. Half a code less tank would
+bring code 16 back, but it would also put tank_resonance at ff_hot past 909 MHz, so the coil and
+the fixed part must be picked again together (pending, coil_check).
 
 Drawn, the bank is 141.3 x 86.0 um. One row of unit columns carries the p half above each
 column's axis and the n half below it, the buses and control lines run above and below the

@@ -29,7 +29,7 @@ def main(raw, png):
     codes.set_ylabel("code")
     codes.set_xlabel("time (us)")
     codes.grid(True, alpha=0.3)
-    voltage.set_title("Power-up and search at -8 dBm into 60 kOhm, coil +5%, tt (schematic)")
+    voltage.set_title("Power-up and search at -8 dBm into 60 kOhm, coil +5%, tt")
     figure.tight_layout()
     figure.savefig(png, dpi=90)
 

@@ -23,74 +23,78 @@ so the tag keeps its read range when the antenna is detuned.
 
 ## Results
 
-The rectifier is simulated from its extracted layout in every bench of the top; the bank and
-the other blocks are simulated from their schematics with estimated wire loads (the drawn
-bank can't be used yet, see Layout). No figure comes from the model, which is not built yet.
-Each figure names its run:
+No figure comes from the model, which is not built yet. Each figure names its run, and the
+two groups of columns differ in what is drawn:
 
-- "CI": `signoff run signoff/abbrect.toml` in the CI run of this tree on a clean clone
-  (2026-12-24, section CI below), extracted rectifier;
-- "standalone": ngspice runs of the project's own decks and the pce command on the tree before
-  the rectifier was drawn, with the fixed tank at 10 um a gate device (schematic only, one
-  thread a run, 2026-12-24).
+- "Schematic": every block from its schematic. For the RF rows of the top these are signoff
+  sim runs of this tree (a1541d6, the same circuits as the CI run) with the rectifier's layout
+  key taken out, run once outside CI; for the block rows they are the CI run, whose blocks are
+  schematics. bank_step's schematic figures are the bank's own bench on its schematic.
+- "CI": `signoff run` in the CI run of cd89ed3 on a clean clone (2026-12-25, section CI
+  below). The top runs on the extracted rectifier and the bank's schematic; rectifier_rail
+  and bank_step run on each block's own extraction. "-" marks a row with no drawn block.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run | Status |
-|---|---|---|---|---|---|---|
-| pce (-8 dBm, 60 kOhm, best code) | >= 20% | 25.58% | 26.61% | 24.19% | CI | met |
-| pce_typical (stretch) | >= 30% | 25.58% | | | CI | stretch, not met |
-| rail_mid_code | >= 1.3 V | 1.559 V | 1.571 V | 1.517 V | CI | met |
-| best_code (project) | 14 to 18 | 15 | 14 | 16 | CI | met |
-| input_peak_8dbm (project, at the best code) | <= 1.95 V | 2.113 V | 2.146 V | 2.080 V | CI | pending |
-| rail_low_power (-12 dBm, 200 kOhm) | >= 1.3 V | 1.401 V | 1.422 V | 1.352 V | CI | met |
-| tank_resonance (project) | 891 to 909 MHz | 903.2 MHz | 899.4 MHz | 908.1 MHz | CI | met |
-| rail_high_power (-6 dBm, 200 kOhm) | 1.75 to 1.95 V | 1.816 V | 1.820 V | 1.802 V | CI | met |
-| surge_peak (project) | <= 1.95 V | 1.817 V | 1.822 V | 1.803 V | CI | met |
-| input_peak (project, -6 dBm) | <= 1.95 V | 2.332 V | 2.316 V | 2.347 V | CI | pending |
-| startup | <= 20 us | 2.16 us | 2.94 us | 2.21 us | CI | met |
-| reset_release (10 and 100 us ramps) | 1.05 to 1.25 V | 1.135 to 1.157 V | 1.141 to 1.161 V | 1.128 to 1.153 V | CI | met |
-| reset_release_mismatch (20 samples, both ramps) | 1.05 to 1.25 V | 1.123 to 1.176 V | | | CI | met |
-| reset_low_rail (project) | <= 0.2 | 9.4e-5 | 3.8e-4 | 7.4e-5 | CI | met |
-| clamp_mismatch (20 samples) | 1.75 to 1.95 V | 1.809 to 1.857 V | | | CI | met |
-| limiter_stability (worst over shunt current) | >= 45 deg | 85.1 deg | 84.7 deg | 85.5 deg | CI | met |
-| idle_current | <= 2 uA | 0.663 uA | | | CI | met |
-| comparator_offset (sigma, 30 samples) | <= 6 mV | 2.63 mV | 2.49 mV | 2.85 mV | CI | met |
-| system_rail (with logic, coil +5%, at 22 us) | >= 1.3 V | 1.501 V | | | CI | met |
-| system_search | >= 2 steps | 4 | | | CI | met |
-| search_first_step (project) | 1 | 1 | | | CI | met |
-| search_gains (project) | >= 2 | 2 | | | CI | met |
-| rectifier_rail (rectifier alone, extracted) | >= 1.3 V | 1.436 V | 1.474 V | 1.408 V | CI | met |
-| bank_step (bank alone, extracted) | 1.3 to 1.8% | 0.721% | 0.819% | 0.521% | CI | pending |
-| model, calibration, logic and flow rows | | | | | | not built, pending |
+The fixed tank is sized for the drawn rectifier's wiring, so on the all-schematic netlist the
+mid-code tank is about 4 fF short. Its resonance then lies above 909 MHz and the best code at
+-8 dBm moves up by two codes. At ff_hot the all-schematic rail at -12 dBm had not settled by the
+end of the run (1.23 V and falling, refused by the settling test).
 
-The same RF rows on the schematic before the rectifier was drawn (standalone): pce 25.53,
-26.56 and 24.17%, best code 15, 14 and 16, rail_low 1.400, 1.420 and 1.351 V at 903.2, 899.2
-and 908.3 MHz, rail_high 1.816, 1.820 and 1.802 V, startup 2.17, 3.04 and 2.22 us at tt,
-ss_cold and ff_hot. The extracted rectifier with the fixed tank cut from 10 to 8.45 um a gate
-device gives the same best codes, rails within 3 mV, PCE within 0.05 points and start-up
-within 0.1 us.
+| Row | Limit | Schematic tt | ss_cold | ff_hot | CI tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|---|
+| pce (-8 dBm, 60 kOhm, best code) | >= 20% | 24.77% | 25.57% | 23.54% | 24.99% | 25.68% | 23.73% | met |
+| pce_typical (stretch) | >= 30% | 24.77% | | | 24.99% | | | stretch, not met |
+| rail_mid_code | >= 1.3 V | 1.512 V | 1.546 V | 1.434 V | 1.533 V | 1.546 V | 1.502 V | met |
+| best_code (project) | 14 to 18 | 17 | 17 | 18 | 15 | 15 | 16 | met |
+| input_peak_8dbm (project, at the best code) | <= 1.95 V | 2.088 V | 2.117 V | 2.056 V | 2.097 V | 2.121 V | 2.064 V | pending |
+| rail_low_power (-12 dBm, 200 kOhm) | >= 1.3 V | 1.325 V | 1.365 V | not settled | 1.369 V | 1.385 V | 1.336 V | met in CI |
+| tank_resonance (project) | 891 to 909 MHz | 918.3 MHz | 915.5 MHz | not settled | 900.6 MHz | 898.1 MHz | 906.3 MHz | met in CI |
+| rail_high_power (-6 dBm, 200 kOhm) | 1.75 to 1.95 V | 1.812 V | 1.817 V | 1.801 V | 1.814 V | 1.816 V | 1.805 V | met |
+| surge_peak (project) | <= 1.95 V | 1.813 V | 1.818 V | 1.802 V | 1.815 V | 1.817 V | 1.806 V | met |
+| input_peak (project, -6 dBm) | <= 1.95 V | 2.326 V | 2.317 V | 2.344 V | 2.330 V | 2.316 V | 2.352 V | pending |
+| startup | <= 20 us | 2.31 us | 2.95 us | 2.42 us | 2.30 us | 2.89 us | 2.26 us | met |
+| reset_release (10 and 100 us ramps) | 1.05 to 1.25 V | 1.135 to 1.157 V | 1.141 to 1.161 V | 1.128 to 1.153 V | - | - | - | met |
+| reset_release_mismatch (20 samples, both ramps) | 1.05 to 1.25 V | 1.123 to 1.176 V | | | - | | | met |
+| reset_low_rail (project) | <= 0.2 | 9.4e-5 | 3.8e-4 | 7.4e-5 | - | - | - | met |
+| clamp_mismatch (20 samples) | 1.75 to 1.95 V | 1.809 to 1.857 V | | | - | | | met |
+| limiter_stability (worst over shunt current) | >= 45 deg | 85.1 deg | 84.7 deg | 85.5 deg | - | - | - | met |
+| idle_current | <= 2 uA | 0.663 uA | | | - | | | met |
+| comparator_offset (sigma, 30 samples) | <= 6 mV | 2.63 mV | 2.49 mV | 2.85 mV | - | - | - | met |
+| system_rail (with logic, coil +5%, at 22 us) | >= 1.3 V | | | | 1.525 V | | | met |
+| system_search | >= 2 steps | | | | 4 | | | met |
+| search_first_step (project) | 1 | | | | 1 | | | met |
+| search_gains (project) | >= 2 | | | | 2 | | | met |
+| rectifier_rail (rectifier alone) | >= 1.3 V | | | | 1.436 V | 1.474 V | 1.408 V | met |
+| bank_step (bank alone) | 1.3 to 1.8% | 1.639% | 1.545% | 1.802% | 1.531% | 1.408% | 1.687% | met |
+| model, calibration, logic and flow rows | | | | | | | | not built, pending |
 
-The plot below is from `make system-plot` on the tree before the rectifier was drawn (signoff
-sim of the system bench at tt, schematic; the CI run of this tree reads the same 1.501 V rail
-and 4 steps). The reset holds rst_n low from the first carrier cycle and releases at 1.149 V; the search
-rejects code 17 (6 to 11 us), then keeps 15 and 14 on a higher rail each time and steps to 13
-at 21 us, where the run ends. The spike to 31 at 11 us is the plot reading the five code bits
-while they change at slightly different times; the rail shows no dip at that carry step.
+The system rows were run once, in CI, on the extracted rectifier; rectifier_rail was not run
+on the rectifier's schematic. bank_step is judged on the extraction. On the bank's schematic the
+larger step at ff_hot is 1.80%, just over the limit, and the layout takes about 5% off it.
+
+The plot below is drawn by `scripts/plot_system.py` from the system bench's waveform of the CI
+run (tt, extracted rectifier). The reset holds rst_n low from the first carrier cycle and
+releases at 1.147 V. The search rejects code 17 (6 to 11 us), then keeps 15 and 14 on a higher
+rail each time and steps to 13 at 21 us, where the run ends. The spike to 31 at 11 us is the
+plot reading the five code bits while they change at slightly different times; the rail shows
+no dip at that carry step.
 
 ![Power-up and search at typical](doc/system_tt.png)
 
-Checks made once outside CI (standalone runs, schematic, on the tree before the rectifier was
-drawn, typical unless named):
+Checks made once outside CI, on this tree at typical (extracted rectifier, bank schematic, the
+netlist of the pce run):
 
 - Settle check (design review R4): pce at code 16 started 5% above and 5% below the final rail
-  read 24.673% and 24.672%, a spread of 0.004% against 1% (`scripts/settle_check.py`).
-- Code sweep at -12 dBm into 200 kOhm, nominal coil: the rail reads 1.374, 1.396, 1.400,
-  1.379 and 1.336 V at codes 14 to 18, so code 16 is best (the coil check).
+  read 24.697% and 24.696%, a spread of 0.002% against 1% (`scripts/settle_check.py`).
+- Code sweep at -12 dBm into 200 kOhm, nominal coil (the coil check, `benches/rail_low.sp`
+  with the code changed): the rail reads 1.350, 1.373, 1.368 and 1.335 V at codes 14 to 17
+  and had not settled at code 18 (1.28 V, refused by the settling test). Code 15 is best, 4.9 mV
+  over code 16, so the coil check is not met (pending, coil_check).
 - Carry step from code 17 to 15 at -12 dBm into 200 kOhm (`benches/carry_step.sp`): the rail
-  dipped by 5 mV, from 1.347 V to 1.342 V, against the reset's falling threshold of 0.99 V
-  (run with the 288 nH coil used before the nominal coil moved to 284 nH).
+  dipped by 5 mV, from 1.352 V to 1.347 V, against the reset's falling threshold of 0.99 V, and
+  rst_n stayed high.
 
-Crossings (standalone, schematic, once outside CI, on the tree before the rectifier was drawn).
-ss_low is slow transistors with low
+Crossings (standalone, schematic, once outside CI, on the tree before the rectifier was drawn
+and before the bank moved to its shared bus, 00686d0). ss_low is slow transistors with low
 capacitance at 0 C, ff_high fast with high capacitance at 70 C, ff70 fast at 70 C with the
 locked ff_hot capacitance and a 1.3 V rail for the blocks on the rail:
 
@@ -212,7 +216,7 @@ machine's eight cores.
 | offset | deck | hold and comparator at 1.4 V, ramped step | offset_mv | 10 s |
 | iq | deck | por, comparator, hold, limiter and bias at 1.5 V, clock running | iq_ua | 7.5 s |
 | rail (rectifier.toml) | deck | extracted rectifier behind the source and coil, -12 dBm, 200 kOhm, 12 MIM tank sizes | rail_v, tank_w_um | about 30 s |
-| step (tuning_bank.toml) | deck | extracted bank at 1.7 V peak, rail held at 1.35 V, codes 0, 15, 16, 17 and 31, 20 periods after 1 us | step_pct, cap and Q at each code | STEP_CPU |
+| step (tuning_bank.toml) | deck | extracted bank at 1.7 V peak, rail held at 1.35 V, codes 0, 15, 16, 17 and 31, 20 periods after 1 us | step_pct, cap and Q at each code | 8.5 to 9 min |
 
 Outside CI: `benches/carry_step.sp` (12 min) and `scripts/settle_check.py` (14 min for two
 runs), each run once at typical.
@@ -223,14 +227,16 @@ the bridge alone.
 ## CI
 
 `.ci/run` installs make, patch and the Python packages, checks that ngspice, Icarus, Magic,
-signoff and the sky130A Magic setup are present, and runs `make check`. Three CI runs on clean clones with an empty HOME (2026-12-24 and 25) gave the
-same figures. The last, on the tree as committed here, took 25 min 32 s of wall time on 8
-cores and 82.1 CPU-minutes (user and system time of `.ci/run` and everything it started, from
-`/usr/bin/time -v`); the two before it, on the same circuits and layout shapes, took 26 min
-8 s and 26 min 42 s, and 86.9 and 84.2 CPU-minutes. Each ended SIGNOFF PASS for the rectifier, SIGNOFF OPEN for the bank and
-SIGNOFF OPEN for the top, with every failure on the pending list. Both planted faults were
-caught: the rectifier's missing gate via fails lvs, and the reset's divider tap one segment
-low fails reset_release.
+signoff and the sky130A Magic setup are present, and runs `make check`. The CI run of cd89ed3
+(after it only the README, the design notes, the pending list's text and the plot's title
+changed) on a clean clone with an empty HOME (2026-12-25) exited 0 after 35 min 59 s of wall time
+on 8 cores and 111.0 CPU-minutes (user and system time of `.ci/run` and everything it started,
+from `/usr/bin/time -v`). That is within the 160 CPU-minutes that keep a 2-core machine inside
+CI's limit, but over the 30 minutes aimed at, because the bank's bench now reads each code
+after 1 us (about 9 minutes a corner, run before the top's configuration). It ended SIGNOFF
+PASS for the rectifier, SIGNOFF PASS for the bank and SIGNOFF OPEN for the top, with every
+failure on the pending list. Both planted faults were caught: the rectifier's missing gate via
+fails lvs, and the reset's divider tap one segment low fails reset_release.
 
 ## Notes
 
