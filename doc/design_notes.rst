@@ -478,6 +478,12 @@ and ff_hot):
      - 1.60, 1.74
      - 1.88, 2.03
      - 62.3 fF, +1.3%, -1.6%
+   * - as above, lower units 2.68 um, start device 2 um (built)
+     - 1 us
+     - 1.79, 1.85
+     - 1.72, 1.69
+     - 1.97, 2.02
+     - 63.7 fF, +1.2%, -1.6%
 
 Lifting the upper half raised its step from 1.49 to 1.90 fF (4.7 um units, 300 ns record).
 Holding open plates at the rail through a PMOS, instead of letting them float, gave steps near
@@ -486,17 +492,18 @@ near threshold at every peak and draws its charge through the channel resistance
 dropped. The open plates pump up over about a microsecond, and an open unit's capacitance falls
 with them, so the bench now reads its 20 periods after 1 us instead of 300 ns.
 
-In the top, on the bank's schematic, the 0.8 um unit moves the mid-code resonance by -2.3 and
-+5.5 MHz from tt to ss_cold and ff_hot, against -6.3 and +8.3 MHz with the 0.5 um unit
-(signoff sim of rail_low, extracted rectifier). On the bank's schematic the built units step
-by 1.79 and 1.85 fF at tt, 1.72 and 1.69 fF at ss_cold and 1.97 and 2.02 fF at ff_hot, where the
-larger step is 1.85% of the tank (signoff sim of the step bench on the schematic).
+In the top, on the bank's schematic, the built units move the mid-code resonance by -2.5 and
++5.7 MHz from tt to ss_cold and ff_hot, against -6.3 and +8.3 MHz with the 4.4/0.5 um units
+(signoff sim of rail_low, extracted rectifier). On the bank's own schematic both steps at
+ff_hot lie just over 1.8% of the tank (1.97 and 2.02 fF, signoff sim of the step bench on the
+schematic), and the drawn bank brings them to 1.69 and 1.74%.
 
 The fixed part went from 8.45 to 6.9 um a gate device, which put the mid-code resonance at
 900.6, 898.1 and 906.3 MHz and the best code at 15, 15 and 16 at tt, ss_cold and ff_hot
 (signoff sim of rail_low and pce, extracted rectifier, schematic bank). rail_low reads 1.369,
-1.385 and 1.336 V, 15 to 37 mV below the old bank's, because the closed units' switches and
-channel resistance give the bank a Q of about 137 at code 16 against about 290 before.
+1.385 and 1.336 V, 16 to 37 mV below the old bank's, because the closed units' switches and
+channel resistance give the bank a Q of about 137 at code 16 on its own bench, against about
+290 before.
 
 The coil check no longer holds. A code sweep at -12 dBm into 200 kOhm at typical reads 1.350,
 1.373, 1.368 and 1.335 V at codes 14 to 17 (rail_low deck with the code changed, run once,
@@ -518,9 +525,10 @@ the layout (1.42 fF against 1.60 fF), against 6% for the up step, because the lo
 plate also carries the native start device. The lower units are now 2.68 um wide, the widest
 that fits between the clamp and the resistor in the column, and the start device is 2 um a
 unit instead of 3 um, which leaves the bank at code 16 unchanged but for the wider units.
+
 On the drawing with these units bank_step reads 1.531, 1.408 and 1.687% at tt, ss_cold and
-ff_hot, and all six steps at mid code lie between 1.41 and 1.74% of the tank (signoff sim of the
-step bench, extracted). This third recorded attempt meets the row.
+ff_hot, and all six steps at mid code lie between 1.41 and 1.74% of the tank (CI run of cd89ed3,
+extracted). This third recorded attempt meets the row.
 
 The top can't use the drawn bank yet. Its extraction reads 98.0 fF at code 16 against
 63.7 fF on the schematic (tt), because about 40 fF a side lies between each bus and vss (the
@@ -539,8 +547,7 @@ would move the bottom plates' share onto the RF nets, where it counts about the 
 smaller stack carries less, but the MIM's own weight grows. By a hand estimate the passive
 share of the drawn bank stays near a quarter for any stack size, against 7% on the schematic,
 so the mid-code tank would move by 1.5 to 2% with the capacitor corner on top of the open
-units' MOS share.
-The tank_resonance window (1% in frequency) can't hold that. The next attempt needs a
+units' MOS share. The tank_resonance window (1% in frequency) can't hold that. The next attempt needs a
 different split, such as fewer units on the bus with a larger fixed part, or a bus plate that
 shields itself from the substrate.
 

@@ -68,8 +68,9 @@ end of the run (1.23 V and falling, refused by the settling test).
 | model, calibration, logic and flow rows | | | | | | | | not built, pending |
 
 The system rows were run once, in CI, on the extracted rectifier; rectifier_rail was not run
-on the rectifier's schematic. bank_step is judged on the extraction. On the bank's schematic the
-larger step at ff_hot is 1.80%, just over the limit, and the layout takes about 5% off it.
+on the rectifier's schematic. bank_step is judged on the extraction. On the bank's schematic
+both steps at ff_hot are just over the limit (1.80 and 1.85% of the tank), so the row misses
+there on the schematic; the layout takes 5 to 6% off the steps.
 
 The plot below is drawn by `scripts/plot_system.py` from the system bench's waveform of the CI
 run (tt, extracted rectifier). The reset holds rst_n low from the first carrier cycle and
