@@ -18,7 +18,7 @@ from abbrect.power import (
     settled_final_value,
 )
 
-SOURCE_INCLUDE = Path("benches/source.inc")
+COIL_INCLUDE = Path("benches/coil.inc")
 TRACES = ("v(vrail)", "v(rf_p)", "v(rf_n)", "i(vport)")
 
 
@@ -46,7 +46,7 @@ def resonance_hz(admittance, inductance_h, frequency=CARRIER_HZ):
     return 1 / (2 * math.pi * math.sqrt(inductance_h * capacitance))
 
 
-def nominal_coil_h(include=SOURCE_INCLUDE):
+def nominal_coil_h(include=COIL_INCLUDE):
     text = Path(include).read_text()
     match = re.search(r"^\.param\s+coil_nominal\s*=\s*([0-9.]+)n\s*$", text, re.MULTILINE)
     if not match:

@@ -1,12 +1,7 @@
 * 50 Ohm differential source and L-match coil halves, shared by every RF bench.
 * The including deck sets dbm (available power) and coil_scale (1 for the nominal coil).
 
-* NOMINAL COIL
-* Picked on the whole top at typical, -12 dBm into 200 kOhm: a coil sweep at code 16 and a code
-* sweep put the rail's peak at code 16 with 284 nH, which resonates with the mid-code tank
-* near 903 MHz (design notes, "Bridge and coil").
-.param carrier = 900e6
-.param coil_nominal = 284n
+.include $ROOT/benches/coil.inc
 .param coil_half = {coil_nominal*coil_scale/2}
 .param coil_loss = {2*3.14159265*carrier*coil_half/30}
 .param source_peak = {sqrt(400*pwr(10, (dbm - 30)/10))}

@@ -2,6 +2,9 @@ tuning bank differential capacitance and Q at 900 MHz, 1.7 V peak, codes 0 15 16
 
 .param code = 16
 .param rail = 1.35
+.include $ROOT/benches/coil.inc
+.csparam carrier = {carrier}
+.csparam coil = {coil_nominal}
 
 * SUPPLIES AND CODE
 * The rail is held at its value for -12 dBm, so no supply follows the corner.
@@ -16,14 +19,15 @@ vb1 b1 0 {rail * (floor(code / 2) - 2 * floor(code / 4))}
 vb0 b0 0 {rail * (code - 2 * floor(code / 2))}
 
 * CARRIER
-vp rf_p 0 sin(0 0.85 900meg)
-vn rf_n 0 sin(0 -0.85 900meg)
+vp rf_p 0 sin(0 0.85 {carrier})
+vn rf_n 0 sin(0 -0.85 {carrier})
 
 xdut rf_p rf_n vrail 0 vref rst_n b4 b3 b2 b1 b0 tuning_bank
 
 .control
-let freq = 900e6
-let omega = 2 * pi * freq
+let omega = 2 * pi * carrier
+* the tank that resonates with the nominal coil at the carrier
+let tank_ff = 1e15 / (omega * omega * coil)
 let caps = vector(5)
 let qs = vector(5)
 let index = 0
@@ -73,7 +77,8 @@ echo "step_up_ff = $&step_up"
 echo "q0 = $&q0"
 echo "q16 = $&q16"
 echo "q31 = $&q31"
-let step_pct = 100 * step_min / 109.4
+echo "tank_ff = $&tank_ff"
+let step_pct = 100 * step_min / tank_ff
 echo "step_pct = $&step_pct"
 .endc
 .end

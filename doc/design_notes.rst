@@ -494,9 +494,10 @@ with them, so the bench now reads its 20 periods after 1 us instead of 300 ns.
 
 In the top, on the bank's schematic, the built units move the mid-code resonance by -2.5 and
 +5.7 MHz from tt to ss_cold and ff_hot, against -6.3 and +8.3 MHz with the 4.4/0.5 um units
-(signoff sim of rail_low, extracted rectifier). On the bank's own schematic both steps at
-ff_hot lie just over 1.8% of the tank (1.97 and 2.02 fF, signoff sim of the step bench on the
-schematic), and the drawn bank brings them to 1.69 and 1.74%.
+(signoff sim of rail_low, extracted rectifier). On the bank's own schematic the steps at ff_hot
+are 1.97 and 2.02 fF, 1.79 and 1.83% of the 110.1 fF that resonates with the nominal coil
+(signoff sim of the step bench on the schematic), and the drawn bank brings them to 1.68 and
+1.73%.
 
 The fixed part went from 8.45 to 6.9 um a gate device, which put the mid-code resonance at
 900.6, 898.1 and 906.3 MHz and the best code at 15, 15 and 16 at tt, ss_cold and ff_hot
@@ -520,15 +521,17 @@ generators' guard rings and contact heads would have loaded the plates and the b
 extraction puts 1.2 to 1.4 fF on a plate a unit, against about 12 fF in the first drawn bank.
 
 On this drawing with the 2.6 um units, bank_step read 1.456, 1.2998 and 1.614% at tt, ss_cold
-and ff_hot (signoff sim of the step bench, extracted). The down step at ss_cold lost 11% to
+and ff_hot (signoff sim of the step bench, extracted, over a 109.4 fF tank then written into
+the bench). The down step at ss_cold lost 11% to
 the layout (1.42 fF against 1.60 fF), against 6% for the up step, because the lower unit's
 plate also carries the native start device. The lower units are now 2.68 um wide, the widest
 that fits between the clamp and the resistor in the column, and the start device is 2 um a
 unit instead of 3 um, which leaves the bank at code 16 unchanged but for the wider units.
 
-On the drawing with these units bank_step reads 1.531, 1.408 and 1.687% at tt, ss_cold and
-ff_hot, and all six steps at mid code lie between 1.41 and 1.74% of the tank (CI run of cd89ed3,
-extracted). This third recorded attempt meets the row.
+On the drawing with these units bank_step reads 1.521, 1.399 and 1.676% at tt, ss_cold and
+ff_hot, and all six steps at mid code lie between 1.40 and 1.73% of the tank (CI run,
+extracted). The bench now takes the tank from the nominal coil (110.1 fF at 900 MHz) instead
+of a number written into it. This third recorded attempt meets the row.
 
 The top can't use the drawn bank yet. Its extraction reads 98.0 fF at code 16 against
 63.7 fF on the schematic (tt), because about 40 fF a side lies between each bus and vss (the

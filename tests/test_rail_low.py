@@ -70,8 +70,8 @@ def test_no_carrier_is_refused():
         rail_low.port_admittance(time, np.zeros_like(time), np.ones_like(time), periods=20)
 
 
-def test_nominal_coil_is_read_from_the_source_include(tmp_path):
-    include = tmp_path / "source.inc"
+def test_nominal_coil_is_read_from_the_coil_include(tmp_path):
+    include = tmp_path / "coil.inc"
     include.write_text("* coil\n.param coil_nominal = 248n\n")
     assert rail_low.nominal_coil_h(include) == pytest.approx(248e-9)
     include.write_text(".param coil_nominal = {250n}\n")

@@ -64,13 +64,13 @@ end of the run (1.23 V and falling, refused by the settling test).
 | search_first_step (project) | 1 | | | | 1 | | | met |
 | search_gains (project) | >= 2 | | | | 2 | | | met |
 | rectifier_rail (rectifier alone) | >= 1.3 V | | | | 1.436 V | 1.474 V | 1.408 V | met |
-| bank_step (bank alone) | 1.3 to 1.8% | 1.639% | 1.545% | 1.802% | 1.531% | 1.408% | 1.687% | met |
+| bank_step (bank alone) | 1.3 to 1.8% | 1.628% | 1.535% | 1.790% | 1.521% | 1.399% | 1.676% | met |
 | model, calibration, logic and flow rows | | | | | | | | not built, pending |
 
 The system rows were run once, in CI, on the extracted rectifier; rectifier_rail was not run
-on the rectifier's schematic. bank_step is judged on the extraction. On the bank's schematic
-both steps at ff_hot are just over the limit (1.80 and 1.85% of the tank), so the row misses
-there on the schematic; the layout takes 5 to 6% off the steps.
+on the rectifier's schematic. bank_step is judged on the extraction, over the 110.1 fF that
+resonates with the nominal coil at 900 MHz. On the bank's schematic the larger step at ff_hot
+is 1.83% of that tank, over the limit, and the layout takes 5 to 6% off the steps.
 
 The plot below is drawn by `scripts/plot_system.py` from the system bench's waveform of the CI
 run (tt, extracted rectifier). The reset holds rst_n low from the first carrier cycle and
@@ -126,7 +126,7 @@ capacitance-only extraction and one row on the block alone:
 | Block | Size | DRC, LVS | Own row (extracted, worst corner) | In the top |
 |---|---|---|---|---|
 | rectifier | 76.8 um2 | pass | rectifier_rail, at least 1.3 V: 1.408 V at ff_hot | extracted |
-| tuning_bank | 141.3 x 86.0 um | pass | bank_step, 1.3 to 1.8%: 1.408% at ss_cold | schematic (pending) |
+| tuning_bank | 141.3 x 86.0 um | pass | bank_step, 1.3 to 1.8%: 1.399% at ss_cold | schematic (pending) |
 
 The rectifier's rows are placed A B B A, NMOS below and PMOS above, each device in a guard ring
 tied to its source. rf_p runs above each row and rises on the left, rf_n runs below it and
@@ -144,7 +144,7 @@ The bank is one row of unit columns between two stacks of four 15 x 15 um MIMs, 
 side, each feeding the bus that carries every unit's gate. Each column holds a unit's p half
 above its axis and its n half below, with the switch (and in the lower half the native start
 device) on the axis, and each plate stays on li inside its column. The extraction puts 1.2 to
-1.4 fF on a plate a unit, and bank_step reads 1.531, 1.408 and 1.687% at tt, ss_cold and ff_hot
+1.4 fF on a plate a unit, and bank_step reads 1.521, 1.399 and 1.676% at tt, ss_cold and ff_hot
 (the smaller of the two steps at mid code, bank alone at 1.7 V peak, `signoff run
 signoff/tuning_bank.toml`). The drawn bank still can't go into the top. Its extraction reads
 98.0 fF at code 16 against 63.7 fF on the schematic, because about 40 fF a side lies
@@ -191,7 +191,7 @@ pending list, `signoff/pending`, which `make check` prints first.
 
 The bench supplies the 1 MHz clock (1 kOhm, 1 ns edges), the 0.6 V reference (10 kOhm) and the
 100 nA bias (100 MOhm). Every RF bench drives the top from a floating 50 Ohm differential sine
-through two coil halves with Q = 30 (`benches/source.inc`). The nominal coil is 284 nH in all.
+through two coil halves with Q = 30 (`benches/source.inc`). The nominal coil is 284 nH in all, set once in `benches/coil.inc`, which the bank's bench also reads.
 The tank is the bridge, `tank_capacitor` (native gate capacitance behind MIM, about 21 fF) and
 the bank (about 64 fF at code 16). Every unit of the bank is native gate capacitance on a bus
 fed through one MIM stack a side, so no MIM carries the swing on its own, and the tank moves
