@@ -1,7 +1,7 @@
 * 50 Ohm differential source and L-match coil halves, shared by every RF bench.
 * The including deck sets dbm (available power) and coil_scale (1 for the nominal coil).
 
-.include $ROOT/benches/coil.inc
+.include coil.inc
 .param coil_half = {coil_nominal*coil_scale/2}
 .param coil_loss = {2*3.14159265*carrier*coil_half/30}
 .param source_peak = {sqrt(400*pwr(10, (dbm - 30)/10))}
