@@ -559,3 +559,13 @@ silicon a unit would carry its real channel and fingers on top of it (about 103 
 the bank's series resistance at mid code would be about twice what the extracted netlist
 simulates. The kit's cards give no channel resistance, and a capacitance-only extraction gives
 no finger resistance, so no run here can show the difference.
+
+Coil include
+------------
+
+The nominal coil moved into its own include, ``benches/coil.inc``, which source.inc and the
+bank's bench both read, so that bank_step is taken over the tank that resonates with the coil.
+The first form, ``.include $ROOT/benches/coil.inc`` inside source.inc, failed every pce run in
+CI, because the pce command runs ngspice without ROOT in its environment. source.inc now
+includes it by a path relative to itself, which ngspice resolves from the including file's
+folder.

@@ -29,8 +29,9 @@ two groups of columns differ in what is drawn:
 - "Schematic": every block from its schematic. For the RF rows of the top these are signoff
   sim runs of this tree (a1541d6, the same circuits as the CI run) with the rectifier's layout
   key taken out, run once outside CI; for the block rows they are the CI run, whose blocks are
-  schematics. bank_step's schematic figures are the bank's own bench on its schematic.
-- "CI": `signoff run` in the CI run of cd89ed3 on a clean clone (2026-12-25, section CI
+  schematics. bank_step's schematic figures are the bank's own bench on its schematic, run
+  before the bench took its tank from the coil, with its steps in fF taken over the 110.1 fF tank.
+- "CI": `signoff run` in the CI run of 3b4e022 on a clean clone (2026-12-25, section CI
   below). The top runs on the extracted rectifier and the bank's schematic; rectifier_rail
   and bank_step run on each block's own extraction. "-" marks a row with no drawn block.
 
@@ -228,15 +229,15 @@ the bridge alone.
 ## CI
 
 `.ci/run` installs make, patch and the Python packages, checks that ngspice, Icarus, Magic,
-signoff and the sky130A Magic setup are present, and runs `make check`. The CI run of cd89ed3
-(after it only the README, the design notes, the pending list's text and the plot's title
-changed) on a clean clone with an empty HOME (2026-12-25) exited 0 after 35 min 59 s of wall time
-on 8 cores and 111.0 CPU-minutes (user and system time of `.ci/run` and everything it started,
-from `/usr/bin/time -v`). That is within the 160 CPU-minutes that keep a 2-core machine inside
-CI's limit, but over the 30 minutes aimed at, because the bank's bench now reads each code
-after 1 us (about 9 minutes a corner, run before the top's configuration). It ended SIGNOFF
-PASS for the rectifier, SIGNOFF PASS for the bank and SIGNOFF OPEN for the top, with every
-failure on the pending list. Both planted faults were caught: the rectifier's missing gate via
+signoff and the sky130A Magic setup are present, and runs `make check`. The CI run of 3b4e022
+(after it only the README and the design notes changed) on a clean clone with an empty HOME
+(2026-12-25) exited 0 after 37 min 27 s of wall time on 8 cores and 120.6 CPU-minutes (user
+and system time of `.ci/run` and everything it started, from `/usr/bin/time -v`). That is
+within the 160 CPU-minutes that keep a 2-core machine inside CI's limit, but over the 30
+minutes aimed at, because the bank's bench reads each code after 1 us (about 8 to 9 minutes a
+corner, run before the top's configuration). It ended SIGNOFF PASS for the rectifier, SIGNOFF
+PASS for the bank and SIGNOFF OPEN for the top, with every failure on the pending list. Both
+planted faults were caught: the rectifier's missing gate via
 fails lvs, and the reset's divider tap one segment low fails reset_release.
 
 ## Notes
