@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from abbrect.logic import read_figures
+
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 CASES = Path(__file__).parent / "cases"
@@ -32,8 +34,7 @@ def test_logic_bench(built):
     )
     report = result.stdout + result.stderr
     assert result.returncode == 0, report
-    assert "failures = 0" in result.stdout, report
-    assert "unknown_outputs = 0" in result.stdout, report
+    assert read_figures(result.stdout) == {"failures": 0, "unknown_outputs": 0}, report
 
 
 def read_columns(path):
