@@ -9,9 +9,9 @@ SEARCH_RTL = rtl/tune_search.sv
 COSIM_TOP = rtl/tune_search_cosim.sv
 LOGIC_BENCH = tests/logic/tune_search_tb.sv
 
-.PHONY: all logic layout clean
+.PHONY: all logic model layout clean
 
-all: logic layout
+all: logic model layout
 
 # SEARCH LOGIC
 logic: $(BUILD)/tune_search.vvp $(BUILD)/tune_search_tb.vvp
@@ -21,6 +21,14 @@ $(BUILD)/tune_search.vvp: $(COSIM_TOP) $(SEARCH_RTL) | $(BUILD)
 
 $(BUILD)/tune_search_tb.vvp: $(LOGIC_BENCH) $(SEARCH_RTL) | $(BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s tune_search_tb -o $@ $^
+
+# RAIL MODEL
+OPENVAF ?= openvaf
+
+model: $(BUILD)/abbrect_rail.osdi
+
+$(BUILD)/abbrect_rail.osdi: model/abbrect_rail.va | $(BUILD)
+	$(OPENVAF) $< -o $@
 
 # LAYOUT
 # Each cell is drawn in a fresh folder of its own, because Magic would load and paint over a
@@ -52,10 +60,10 @@ export PYTHONPATH := $(CURDIR)
 
 check: test signoff
 
-test: logic
+test: logic model
 	python3 -m pytest -q tests
 
-signoff: logic layout
+signoff: logic model layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/rectifier.toml

@@ -24,13 +24,7 @@ xbuffer_track_a logic_track_a track_a vrail 0 rail_buffer
 xbuffer_track_b logic_track_b track_b vrail 0 rail_buffer
 xbuffer_strobe logic_strobe strobe vrail 0 rail_buffer
 
-* sized as the standard cells' smallest inverter
-.subckt rail_buffer in out vrail vss
-xn1 between in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xp1 between in vrail vrail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2 out between vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xp2 out between vrail vrail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
+.include $ROOT/benches/rail_buffer.inc
 
 * DEVICE AND LOAD
 xdut rf_p rf_n vrail 0 ibias vref clk_in clk rst_n cmp b4 b3 b2 b1 b0 track_a track_b strobe abbrect

@@ -569,3 +569,92 @@ The first form, ``.include $ROOT/benches/coil.inc`` inside source.inc, failed ev
 CI, because the pce command runs ngspice without ROOT in its environment. source.inc now
 includes it by a path relative to itself, which ngspice resolves from the including file's
 folder.
+
+Coil check on the shared bus
+----------------------------
+
+On the bank of the shared bus code 15 led code 16 by 4.9 mV at -12 dBm into 200 kOhm at
+typical, with the mid-code resonance at 900.6 MHz. The rail at -12 dBm peaks about two thirds
+of a code below the resonance of the mid-code tank, and ff_hot puts the resonance 5.8 MHz above
+typical, so code 16 is the best code at typical only while the typical resonance lies between
+about 902 and 903.3 MHz. One code moves the resonance by about 7 MHz.
+
+Moving the coil and moving the fixed part of the tank are the same knob here, so the fixed
+part's gate devices were trimmed instead (signoff sim of rail_low, extracted rectifier, bank
+schematic, each run once):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate devices
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 6.9 um (before)
+     - 900.6 MHz, 1.369 V
+     - 898.1 MHz, 1.385 V
+     - 906.3 MHz, 1.336 V
+   * - 6.75 um (adopted)
+     - 902.3 MHz, 1.372 V
+     - 899.9 MHz, 1.392 V
+     - 908.1 MHz, 1.333 V
+   * - 6.6 um
+     - 904.2 MHz, 1.374 V
+     -
+     - 910.0 MHz, 1.329 V
+
+With 6.75 um the rail reads 1.369, 1.372 and 1.345 V at codes 15, 16 and 17 at typical
+(rail_low deck with the code changed), so code 16 is best by 3.0 mV over code 15. The window is
+narrow on both sides: ff_hot's resonance lies 0.9 MHz under 909 MHz, and code 15 is 3 mV
+behind.
+
+Rail model
+----------
+
+``model/abbrect_rail.va`` gives the rail from the available power, the load, the code and the
+coil's detuning. The port's peak voltage solves the L-match, V = Vs / |1 + Y (Rs + jX)|, where
+Y holds the bank's C and G (linear in the code within each half, scaled with the rail), the
+rest of the port (fixed tank, RF shunt and wiring) and the rectifier's input, which takes the
+DC power, a conduction loss and a crossover loss. The rectifier's output is a Thevenin source
+on the peak input whose conductance grows with the peak input, the limiter is a knee, and the
+reservoir integrates the difference with ddt. The model bench (``abbrect.model``) fits every
+parameter at the corner it is given, from the blocks alone with the rail held by a source:
+the rectifier on a grid of 15 peak inputs and rails, the bank at codes 0, 16 and 31 at a 1.5 V
+rail and at code 16 at a 1.0 V rail, the rest of the port at one point, the limiter fed at 5 and
+150 uA, and the reservoir from one .ac point. It then runs the transistors of the RF blocks
+behind the source and coil at the eight points of model_agreement, which no fit sees.
+
+These failures were met on the way (model bench at typical, schematic bank, extracted
+rectifier, unless a corner is named):
+
+- The first rectifier harness drove rf_p and rf_n about ground. With the rail held at 1.0 to
+  1.9 V the bridge then drew 60 to 480 uA from the rail. The drive now floats, as the coil
+  does, and the rectifier finds its own common mode; without the rectifier the common mode is
+  held at half the rail.
+- A Thevenin output with a fixed resistance missed the rectifier's current by up to 18 uA. The
+  output conductance grows from about 30 uS at 1.3 V peak to 190 uS at 2.5 V, so it is now
+  proportional to the peak input less a threshold, which fits within 1.8 uA. A fixed efficiency
+  missed the input power by up to 111 uW; the conduction loss (peak input times current) and a
+  crossover loss (fourth power of the peak input) fit within 5.4 uW.
+- With the bank fitted at one rail the model's tank was 3 to 4 fF short of the chain's at low
+  power, and the model read 5.6% low at -12 dBm into 60 kOhm at typical and 9.7% low at ff_hot.
+  The bank's drivers and lift run from the rail, so an open unit keeps more capacitance on a low
+  rail: 66.7 fF at code 16 on a 1.0 V rail against 64.3 fF on 1.5 V. A second code-16 run on the
+  low rail now scales the bank with the rail, and the worst error fell to 2.7% at typical and
+  4.5% at ff_hot.
+- The model still puts the tank about 2.5 fF under the chain's at -8 dBm (107.4 fF against
+  110.0 fF from the port admittance of the chain at 2.11 V peak and 1.543 V). The same chain
+  with its rail held by a source, started from its operating point, reads 107.6 fF, so the
+  difference lies in the state of the slow nodes (bank plates and bus, the fixed tank's gate)
+  that the chain reaches from a uic start, which every top bench also uses. The model's best
+  code at nominal coil is therefore one to two codes above the transistors'.
+- At -6 dBm into 200 kOhm the check's first runs never settled. The limiter's shunt gate starts
+  at 0 V and carries about 0.8 pF on a 100 nA OTA, so the rail surged to 2.04 V and took about
+  10 us to come back to 1.818 V. A point that the model puts within 20 mV of the knee now
+  starts with a 12 us record, and every restart from the fitted final value gets three times
+  the record before it.
+- The calibration runs stopped on a time step too small at a code change (trapezoidal
+  integration, 20 ns maximum step). They run with Gear integration.
+- At -12 dBm into 200 kOhm a coil 5% low leaves the model's rail at code 16 at 0.99 V, under the
+  reset's release, so the tag does not start and no search runs. calibration_200k is therefore
+  taken with the coil 3% off.

@@ -76,7 +76,7 @@ First review
      - The planned bank fault could not trip its row.
      - serious
      - The hold swap inside sample_hold is planted against the calibration row instead.
-     - not built yet, listed as pending with the model bench
+     - the hold_swap fault (``tests/faults/hold_swap.patch``) in the faults check
    * - R10
      - CPU time of the PCE runs and the system run.
      - serious
@@ -165,13 +165,19 @@ cover them are this project's; the figures they quote are in the design notes an
      - CI's CPU time.
      - serious
      - Each bench's CPU is measured and recorded; the limiter's divider is two long
-       segments and the reset's three; rail_low stops at 8 us.
+       segments and the reset's three; rail_low stops at 8 us. The model bench simulates only
+       the RF blocks for its check and the hold, comparator and reset around the model for
+       calibration. The bank's transistors take most of each chain run's time (0.5 us of the
+       chain took 13.3 s of CPU, 2.4 s without the bank), and CI is over 160 CPU-minutes with
+       the model bench (README).
      - CI's CPU-minutes in the README
    * - C5
      - Settling sized at 200 kOhm breaks the 40-cycle stretch row.
      - serious (stretch row)
-     - Not built yet: it belongs to the model bench.
-     - calibration_200k in the pending list
+     - SETTLE stays 3 and INIT_WAIT stays 4. On the model, with the transistor reset releasing
+       on a rising rail, calibration at -12 dBm into 200 kOhm held the swept optimum or one code
+       from it in every run, so the longer initial wait was not needed.
+     - project row calibration_200k and the stretch row calibration_200k_cycles on the model
    * - L1
      - rail_low read an unsettled rail, because the open plates drift for about 10 us.
      - serious
