@@ -18,6 +18,7 @@ from abbrect.power import (
     measure,
     read_traces,
 )
+from abbrect.pce import code_lines
 from abbrect.rail_low import nominal_coil_h
 
 ROOT = Path.cwd()
@@ -238,19 +239,23 @@ def fit_port(folder):
     return {"port_g": conductance, "port_c": cap}
 
 
+# no carrier here, so the RF shunt's ports sit on vss
+LIMITER_ALONE = """ibias vrail ibias 100n
+rbias vrail ibias 100meg
+xbias vrail 0 ibias nbias bias
+vref_source vref_in 0 0.6
+rref vref_in vref 10k
+xlimiter vrail 0 vref nbias 0 0 limiter
+"""
+
+
 def fit_limiter(folder):
     feeds = " ".join(f"{feed * 1e-6:g}" for feed in FEEDS_UA)
     deck = f"""limiter, bias and reservoir fed from a current source, then at a held rail
 {header_lines()}.param feed = 5u
 ifeed 0 vrail {{feed}}
 xreservoir vrail 0 reservoir
-ibias vrail ibias 100n
-rbias vrail ibias 100meg
-xbias vrail 0 ibias nbias bias
-vref_source vref_in 0 0.6
-rref vref_in vref 10k
-xlimiter vrail 0 vref nbias 0 0 limiter
-.ic v(vrail)=1.8
+{LIMITER_ALONE}.ic v(vrail)=1.8
 .control
 foreach feed_value {feeds}
   alterparam feed = $feed_value
@@ -268,13 +273,7 @@ end
 
     held = f"""limiter and bias at a held rail below the knee
 {header_lines()}vrail vrail 0 {QUIESCENT_RAIL}
-ibias vrail ibias 100n
-rbias vrail ibias 100meg
-xbias vrail 0 ibias nbias bias
-vref_source vref_in 0 0.6
-rref vref_in vref 10k
-xlimiter vrail 0 vref nbias 0 0 limiter
-.control
+{LIMITER_ALONE}.control
 tran 20n 20u
 meas tran draw_i avg i(vrail) from=16u to=20u
 echo "quiescent $&draw_i"
@@ -379,11 +378,6 @@ write {raw} vrail rf_p rf_n i(vport)
 .endc
 .end
 """
-
-
-def code_lines(code):
-    return "\n".join(f"rcode{bit} vrail b{bit} 1k" if (code >> bit) & 1 else f"rcode{bit} b{bit} 0 1k"
-                     for bit in range(4, -1, -1))
 
 
 def chain_rail(folder, dbm, load, start_v, params):
