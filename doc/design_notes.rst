@@ -554,6 +554,14 @@ units' MOS share. The tank_resonance window (1% in frequency) can't hold that. T
 different split, such as fewer units on the bus with a larger fixed part, or a bus plate that
 shields itself from the substrate.
 
+The top was then run once on the drawn bank (signoff sim of rail_low at typical, extracted
+rectifier and bank). With the fixed part in place the rail collapsed to 0.09 V, and with the
+fixed part taken out it still fell to 0.65 V, because the port read 122 fF (at a 1.08 V peak,
+the collapsed amplitude) against the 110 fF that resonates with the coil. A smaller coil would
+resonate with it, but the smaller bank step, about 1.54 fF at ss_cold, would then be 1.26% of
+the tank, under bank_step's 1.3%. The drawn bank's parasitic share therefore has to shrink
+before the coil and tank are picked again.
+
 The poly resistor that stands for a unit's channel and gate-finger resistance is drawn, so on
 silicon a unit would carry its real channel and fingers on top of it (about 103 Ohm each), and
 the bank's series resistance at mid code would be about twice what the extracted netlist
