@@ -56,7 +56,7 @@ clean:
 # TESTS AND SIGN-OFF
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: check test signoff system-plot layout-plot
+.PHONY: check test signoff system-plot datasheet-plot layout-plot
 
 check: test signoff
 
@@ -74,6 +74,14 @@ signoff: logic model layout
 system-plot: logic
 	signoff sim signoff/abbrect.toml system --corner tt
 	python3 scripts/plot_system.py build/signoff/abbrect.sim.system/spec/system/tt/system.raw doc/system_tt.png
+
+# DATASHEET CURVES
+# From the model bench's tables of the last signoff run of the top.
+MODEL_RUNS = build/signoff/abbrect/spec/model
+
+datasheet-plot:
+	python3 scripts/plot_datasheet.py --tt $(MODEL_RUNS)/tt --ss_cold $(MODEL_RUNS)/ss_cold \
+	  --ff_hot $(MODEL_RUNS)/ff_hot --out doc
 
 # LAYOUT PICTURES
 # KLayout's Python module is in the tool suite's own interpreter.

@@ -25,6 +25,7 @@ ROOT = Path.cwd()
 OSDI = ROOT / "build" / "abbrect_rail.osdi"
 SEARCH_VVP = ROOT / "build" / "tune_search.vvp"
 SIMULATION_TIMEOUT_S = 1800
+CALIBRATION_TIMEOUT_S = 300  # a calibration run takes a few seconds
 
 # FIT CONDITIONS
 RECTIFIER_AMPLITUDES = (1.3, 1.6, 1.9, 2.2, 2.5)
@@ -64,7 +65,7 @@ class ModelError(Exception):
     """A fit or a run that gave no usable figure."""
 
 
-def run_ngspice(folder, name, text, osdi=False):
+def run_ngspice(folder, name, text, osdi=False, timeout=SIMULATION_TIMEOUT_S):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     if ".control\n" not in text:
@@ -76,7 +77,7 @@ def run_ngspice(folder, name, text, osdi=False):
     try:
         with open(log, "w") as out:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                    stderr=subprocess.STDOUT, timeout=SIMULATION_TIMEOUT_S)
+                                    stderr=subprocess.STDOUT, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise ModelError(f"ngspice timed out on {deck}") from error
     if result.returncode != 0:
@@ -470,8 +471,13 @@ def calibrate_once(folder, params, dbm, load, detune, index, offset):
     deck = CALIBRATION_DECK.format(
         dbm=dbm, load=load, detune=detune, offset=offset, offset_mv=offset * 1e3,
         header=header_lines(), model=model_line(params, dbm, detune), root=ROOT,
-        vvp=SEARCH_VVP, stop_us=CALIBRATION_US, raw=f"{name}.raw")
-    run_ngspice(folder / name, name, deck, osdi=True)
+        vvp=SEARCH_VVP.name, stop_us=CALIBRATION_US, raw=f"{name}.raw")
+    # ngspice lowers the case of d_cosim's path, so the logic is linked into the run folder.
+    (folder / name).mkdir(parents=True, exist_ok=True)
+    link = folder / name / SEARCH_VVP.name
+    link.unlink(missing_ok=True)
+    link.symlink_to(SEARCH_VVP)
+    run_ngspice(folder / name, name, deck, osdi=True, timeout=CALIBRATION_TIMEOUT_S)
     traces = read_traces(folder / name / f"{name}.raw", ["v(rst_n)", "v(done)", "v(code)"])
     time = traces["time"]
     release = crossing(time, traces["v(rst_n)"], RELEASE_THRESHOLD_V)
@@ -482,6 +488,8 @@ def calibrate_once(folder, params, dbm, load, detune, index, offset):
 
 
 def calibrate(folder, params, point):
+    if not SEARCH_VVP.is_file():
+        raise ModelError(f"no {SEARCH_VVP}: run make logic")
     dbm, load, detune_size = CALIBRATION_POINTS[point]
     detunes = (-detune_size, detune_size)
     hits = 0
