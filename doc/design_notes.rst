@@ -301,7 +301,9 @@ Three recorded attempts, each run at tt, ss_cold and ff_hot:
    -8 dBm. The shunt takes the limiter's excess at the input (the rail shunt's current falls
    from about 30 uA to 8 to 12 uA), but the bridge still carries the load and the crest
    pulses. On the whole top the same bridge cost rail_low 0.03 to 0.08 V (table above).
-3. Adopted bridge (PMOS doubled) with the 5 um RF shunt on the whole top: @IP3@
+3. Adopted bridge (PMOS doubled) with the 5 um RF shunt on the whole top: 2.330, 2.315 and
+   2.352 V at -6 dBm and 2.096, 2.123 and 2.062 V at -8 dBm at tt, ss_cold and ff_hot (CI run
+   of 6ba87f1, extracted rectifier).
 
 On the harness, the sizings that bring the -8 dBm peak under 1.95 V at ss_cold (for example
 NMOS 1/0.15 with PMOS 8/0.75 a half, 1.90 V) read 1.31 V at -12 dBm at ff_hot with an ideal

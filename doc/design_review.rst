@@ -115,9 +115,9 @@ Second review
    * - S3
      - The settling time suits 60 kOhm only, so at 200 kOhm rail charging reads as a gain.
      - serious
-     - Not built yet. The logic has INIT_WAIT and SETTLE parameters; calibration at -12 dBm into
-       200 kOhm belongs to the model bench.
-     - listed in the pending list with the model bench
+     - Calibration runs at -12 dBm into 200 kOhm on the model, with the transistor reset
+       releasing on the rising rail, and keeps INIT_WAIT = 4 and SETTLE = 3 (finding C5).
+     - project row calibration_200k on the model
 
 Third review
 ------------

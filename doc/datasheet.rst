@@ -1,0 +1,386 @@
+abbrect datasheet
+=================
+
+abbrect is the RF power front end of a passive UHF RFID tag on SKY130. A gate cross-connected
+complementary bridge rectifies the 900 MHz carrier onto a 20 pF on-chip reservoir, which is the
+rail of the tag logic. A shunt limiter holds the rail near 1.82 V and a power-on reset releases
+the tag near 1.14 V. After release a hill-climb search steps a 5-bit capacitor bank across the
+RF input, compares held rail samples with a StrongARM comparator and keeps each step that
+raises the rail, so the tag keeps its read range when the antenna is detuned.
+
+Block diagram
+-------------
+
+::
+
+   50 Ohm differential   coil halves (outside the core)
+   source ----/\/\---------UUUU----- rf_p --+------------+------------+
+                                            | tuning_bank| rectifier  |
+   source return ----------UUUU----- rf_n --+------------+            |
+                                              ^ b4..b0                +-- vrail --> tag logic
+                                              |                       +-- reservoir (20 pF)
+                                              |                       +-- limiter (vref, nbias)
+                                              |                       +-- por (vref, nbias) --> rst_n
+                                              |                       +-- sample_hold (A, B) --> comparator
+                                              |                                                      | cmp
+                                              +------------------ tune_search (clk, rst_n) <---------+
+
+The fixed part of the tank (``tank_capacitor``) and the RF shunt of the limiter sit across
+rf_p and rf_n beside the bank.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - rf_p, rf_n
+     - RF input
+     - Differential antenna port, behind the external L-match coil
+   * - vrail
+     - output
+     - Rectified rail, 1.3 to 1.95 V in operation, on a 20 pF reservoir
+   * - vss
+     - ground
+     -
+   * - ibias
+     - input
+     - 100 nA bias current, drawn from vrail
+   * - vref
+     - input
+     - 0.6 V reference
+   * - clk_in, clk
+     - input, output
+     - 1 MHz clock in, buffered clock to the search logic
+   * - rst_n
+     - output
+     - Power-on reset, low until the rail passes the release point
+   * - cmp
+     - output
+     - Comparator decision, high when hold_b is above hold_a
+   * - b4 to b0
+     - input
+     - Tuning code from the search logic, rail levels; code 16 while rst_n is low
+   * - track_a, track_b, strobe
+     - input
+     - Sample-and-hold phases and comparator strobe from the search logic
+
+``tune_search`` (``rtl/tune_search.sv``) is the search logic, with ports clk, rst_n, cmp,
+code[4:0], track_a, track_b, strobe and done. It leaves reset at code 16, waits INIT_WAIT = 4
+cycles, and takes SETTLE = 3 cycles after each code change.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Available input power
+     - -12 to -6 dBm from a 50 Ohm differential source
+   * - Carrier
+     - 900 MHz
+   * - Coil
+     - 284 nH in all, Q = 30, nominal; the search covers about 5% of detuning
+   * - Load
+     - 60 to 200 kOhm
+   * - Rail
+     - 1.3 to 1.95 V
+   * - Temperature
+     - 0 to 70 C
+   * - Clock
+     - 1 MHz
+
+Characteristics
+---------------
+
+Every figure is from the CI run of 6ba87f1 (``signoff run`` on a clean clone, 2026-12-25) at
+the three corners that CI runs: tt (typical, 27 C), ss_cold (slow transistors, high resistance
+and capacitance, 0 C) and ff_hot (fast transistors, low resistance and capacitance, 70 C).
+Blocks on a fixed supply see 1.5, 1.3 and 1.95 V there; the RF rows make their own rail. The
+source column says what was simulated:
+
+- extracted: the top with the rectifier from its extracted layout, every other block from its
+  schematic (the drawn bank is not in the top yet, see the README);
+- schematic: the block's schematic alone;
+- model: the rail model, fitted at that corner by the model bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - PCE at -8 dBm into 60 kOhm, best code
+     - at least 20%
+     - 24.95%
+     - 25.73%
+     - 23.69%
+     - extracted
+   * - PCE at typical (stretch)
+     - at least 30%
+     - 24.95% (not met)
+     -
+     -
+     - extracted
+   * - Rail at -8 dBm into 60 kOhm, code 16
+     - at least 1.3 V
+     - 1.537 V
+     - 1.552 V
+     - 1.501 V
+     - extracted
+   * - Best code at -8 dBm into 60 kOhm (project)
+     - 14 to 18
+     - 15
+     - 15
+     - 16
+     - extracted
+   * - Peak input at -8 dBm, best code (project)
+     - at most 1.95 V
+     - 2.096 V
+     - 2.123 V
+     - 2.062 V
+     - extracted, not met
+   * - Rail at -12 dBm into 200 kOhm, code 16
+     - at least 1.3 V
+     - 1.372 V
+     - 1.392 V
+     - 1.333 V
+     - extracted
+   * - Mid-code resonance with the nominal coil (project)
+     - 891 to 909 MHz
+     - 902.3 MHz
+     - 899.9 MHz
+     - 908.1 MHz
+     - extracted
+   * - Rail at -6 dBm into 200 kOhm
+     - 1.75 to 1.95 V
+     - 1.814 V
+     - 1.816 V
+     - 1.805 V
+     - extracted
+   * - Peak rail after carrier on at -6 dBm (project)
+     - at most 1.95 V
+     - 1.815 V
+     - 1.817 V
+     - 1.806 V
+     - extracted
+   * - Peak input at -6 dBm (project)
+     - at most 1.95 V
+     - 2.330 V
+     - 2.315 V
+     - 2.352 V
+     - extracted, not met
+   * - Start-up to reset release at -12 dBm
+     - at most 20 us
+     - 2.27 us
+     - 2.85 us
+     - 2.26 us
+     - extracted
+   * - Reset release, 10 and 100 us ramps
+     - 1.05 to 1.25 V
+     - 1.135 to 1.157 V
+     - 1.141 to 1.161 V
+     - 1.128 to 1.153 V
+     - schematic
+   * - Reset release, 20 mismatch samples
+     - 1.05 to 1.25 V
+     - 1.123 to 1.176 V
+     -
+     -
+     - schematic
+   * - rst_n over the rail below release (project)
+     - at most 0.2
+     - 9.4e-5
+     - 3.8e-4
+     - 7.4e-5
+     - schematic
+   * - Limiter rail at 5 and 150 uA, 20 mismatch samples
+     - 1.75 to 1.95 V
+     - 1.809 to 1.857 V
+     -
+     -
+     - schematic
+   * - Limiter phase margin, worst over shunt current
+     - at least 45 deg
+     - 85.1 deg
+     - 84.7 deg
+     - 85.5 deg
+     - schematic
+   * - Reset, comparator, hold and limiter current at 1.5 V
+     - at most 2 uA
+     - 0.663 uA
+     -
+     -
+     - schematic
+   * - Comparator offset sigma, 30 samples
+     - at most 6 mV
+     - 2.63 mV
+     - 2.49 mV
+     - 2.85 mV
+     - schematic
+   * - Rail with the logic at 22 us, coil +5%
+     - at least 1.3 V
+     - 1.529 V
+     -
+     -
+     - extracted
+   * - Code changes made by the search
+     - at least 2
+     - 4
+     -
+     -
+     - extracted
+   * - First step up rejected (project)
+     - 1
+     - 1
+     -
+     -
+     - extracted
+   * - Down steps kept (project)
+     - at least 2
+     - 2
+     -
+     -
+     - extracted
+   * - Rectifier alone behind the coil, -12 dBm into 200 kOhm
+     - at least 1.3 V
+     - 1.436 V
+     - 1.474 V
+     - 1.408 V
+     - extracted rectifier
+   * - Smaller code step at mid code, bank alone
+     - 1.3 to 1.8%
+     - 1.521%
+     - 1.399%
+     - 1.676%
+     - extracted bank
+   * - Model against transistors, -12 to -6 dBm, code 16
+     - at most 5%
+     - 2.66%
+     - 2.03%
+     - 4.39%
+     - model and extracted
+   * - Calibration at -8 dBm into 60 kOhm, coil +-5%
+     - at least 38 of 40
+     - 40
+     -
+     -
+     - model
+   * - Cycles to a held code (stretch)
+     - at most 40
+     - 34
+     -
+     -
+     - model
+   * - Calibration at -12 dBm into 200 kOhm, coil +-3% (project)
+     - at least 38 of 40
+     - 40
+     -
+     -
+     - model
+   * - Cycles to a held code at 200 kOhm (project, stretch)
+     - at most 40
+     - 29
+     -
+     -
+     - model
+   * - Logic bench failures
+     - 0
+     - 0
+     -
+     -
+     - RTL
+   * - Logic outputs unknown after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL
+   * - Setup slack, slow and fast Liberty, 5% derate
+     - at least 0 ns
+     - 787.6 ns
+     -
+     -
+     - routed netlist
+   * - Hold slack
+     - at least 0 ns
+     - 0.228 ns
+     -
+     -
+     - routed netlist
+   * - Routing violations
+     - 0
+     - 0
+     -
+     -
+     - routed netlist
+
+input_peak and input_peak_8dbm are not met. The peak differential input is the rail plus the
+two conduction drops of the bridge, and no bridge sizing tried keeps it under 1.95 V while
+the rail still reaches 1.3 V at -12 dBm (design notes, "Input peak"). The bridge devices see
+that peak between gate and drain.
+
+Curves
+------
+
+The curves below are drawn by ``scripts/plot_datasheet.py`` from the model bench's tables of
+the same CI run.
+
+Rail and PCE against available power at code 16 with the nominal coil, into 60 kOhm (circles,
+solid) and 200 kOhm (squares, dashed). Lines are the model at each corner, markers the
+transistors of the RF blocks behind the source and coil (extracted rectifier, schematic bank).
+Above about -8 dBm into 200 kOhm the limiter holds the rail near 1.82 V.
+
+.. image:: rail_power.png
+
+Rail against code at -8 dBm into 60 kOhm at typical, on the model, with the coil at nominal
+and 5% off. The model puts the tank about 2.5 fF under the transistors', so its best code at
+the nominal coil is one to two codes above the transistors' (design notes, "Rail model").
+
+.. image:: rail_code.png
+
+Calibration outcomes on the model at typical: the held code less the swept optimum for each of
+the 40 offsets (6 mV sigma, fixed seeds) at each coil.
+
+.. image:: calibration.png
+
+Power-up with the search logic at typical, -8 dBm into 60 kOhm, coil 5% high (system bench,
+extracted rectifier). rst_n releases at 1.147 V and the search then rejects code 17 and climbs
+down.
+
+.. image:: system_tt.png
+
+Layouts
+-------
+
+The rectifier (76.8 um2) is drawn with its cross-coupled pairs placed A B B A. The bank
+(141.3 x 86.0 um) is drawn and passes DRC and LVS, but its extraction adds about 34 fF across
+the port, more than the tank has room for, so the top still runs on its schematic.
+
+.. image:: rectifier_layout.png
+
+.. image:: tuning_bank_layout.png
+
+Crossings
+---------
+
+The shortest benches were run once outside CI at slow transistors with low capacitance
+(0 C), fast transistors with high capacitance (70 C), and fast at 70 C with a 1.3 V rail for
+the blocks on the rail. These runs predate the drawn rectifier and the shared-bus bank and were
+not repeated. Every row held at the crossings but input_peak, and they cost the following:
+
+- The mid-code resonance moves to 914.7 MHz at slow transistors with low capacitance, outside
+  the 891 to 909 MHz held at the locked corners, while the rail at -12 dBm into 200 kOhm still
+  reads 1.403 V.
+- At fast transistors with high capacitance the rail at -6 dBm into 200 kOhm is 1.767 V and
+  still rising at the end of the 8 us run, and start-up takes 2.76 us.
+- The limiter holds 1.818 to 1.831 V and the reset releases at 1.126 to 1.165 V at every
+  crossing.

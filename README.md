@@ -23,15 +23,17 @@ so the tag keeps its read range when the antenna is detuned.
 
 ## Results
 
-No figure comes from the model, which is not built yet. Each figure names its run, and the
-two groups of columns differ in what is drawn:
+The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, every row at the
+three corners and the main curves. The model rows come from the Verilog-A rail model
+(`model/abbrect_rail.va`), fitted at each corner by the model bench. Each figure names its
+run, and the two groups of columns differ in what is drawn:
 
 - "Schematic": every block from its schematic. For the RF rows of the top these are signoff
-  sim runs of this tree (a1541d6, the same circuits as the CI run) with the rectifier's layout
-  key taken out, run once outside CI; for the block rows they are the CI run, whose blocks are
+  sim runs of a1541d6, before the fixed tank was trimmed from 6.9 to 6.75 um, with the
+  rectifier's layout key taken out, run once outside CI; for the block rows they are the CI run, whose blocks are
   schematics. bank_step's schematic figures are the bank's own bench on its schematic, run
   before the bench took its tank from the coil, with its steps in fF taken over the 110.1 fF tank.
-- "CI": `signoff run` in the CI run of 3b4e022 on a clean clone (2026-12-25, section CI
+- "CI": `signoff run` in the CI run of 6ba87f1 on a clean clone (2026-12-25, section CI
   below). The top runs on the extracted rectifier and the bank's schematic; rectifier_rail
   and bank_step run on each block's own extraction. "-" marks a row with no drawn block.
 
@@ -42,17 +44,17 @@ end of the run (1.23 V and falling, refused by the settling test).
 
 | Row | Limit | Schematic tt | ss_cold | ff_hot | CI tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
-| pce (-8 dBm, 60 kOhm, best code) | >= 20% | 24.77% | 25.57% | 23.54% | 24.99% | 25.68% | 23.73% | met |
-| pce_typical (stretch) | >= 30% | 24.77% | | | 24.99% | | | stretch, not met |
-| rail_mid_code | >= 1.3 V | 1.512 V | 1.546 V | 1.434 V | 1.533 V | 1.546 V | 1.502 V | met |
+| pce (-8 dBm, 60 kOhm, best code) | >= 20% | 24.77% | 25.57% | 23.54% | 24.95% | 25.73% | 23.69% | met |
+| pce_typical (stretch) | >= 30% | 24.77% | | | 24.95% | | | stretch, not met |
+| rail_mid_code | >= 1.3 V | 1.512 V | 1.546 V | 1.434 V | 1.537 V | 1.552 V | 1.501 V | met |
 | best_code (project) | 14 to 18 | 17 | 17 | 18 | 15 | 15 | 16 | met |
-| input_peak_8dbm (project, at the best code) | <= 1.95 V | 2.088 V | 2.117 V | 2.056 V | 2.097 V | 2.121 V | 2.064 V | pending |
-| rail_low_power (-12 dBm, 200 kOhm) | >= 1.3 V | 1.325 V | 1.365 V | not settled | 1.369 V | 1.385 V | 1.336 V | met in CI |
-| tank_resonance (project) | 891 to 909 MHz | 918.3 MHz | 915.5 MHz | not settled | 900.6 MHz | 898.1 MHz | 906.3 MHz | met in CI |
+| input_peak_8dbm (project, at the best code) | <= 1.95 V | 2.088 V | 2.117 V | 2.056 V | 2.096 V | 2.123 V | 2.062 V | pending |
+| rail_low_power (-12 dBm, 200 kOhm) | >= 1.3 V | 1.325 V | 1.365 V | not settled | 1.372 V | 1.392 V | 1.333 V | met in CI |
+| tank_resonance (project) | 891 to 909 MHz | 918.3 MHz | 915.5 MHz | not settled | 902.3 MHz | 899.9 MHz | 908.1 MHz | met in CI |
 | rail_high_power (-6 dBm, 200 kOhm) | 1.75 to 1.95 V | 1.812 V | 1.817 V | 1.801 V | 1.814 V | 1.816 V | 1.805 V | met |
 | surge_peak (project) | <= 1.95 V | 1.813 V | 1.818 V | 1.802 V | 1.815 V | 1.817 V | 1.806 V | met |
-| input_peak (project, -6 dBm) | <= 1.95 V | 2.326 V | 2.317 V | 2.344 V | 2.330 V | 2.316 V | 2.352 V | pending |
-| startup | <= 20 us | 2.31 us | 2.95 us | 2.42 us | 2.30 us | 2.89 us | 2.26 us | met |
+| input_peak (project, -6 dBm) | <= 1.95 V | 2.326 V | 2.317 V | 2.344 V | 2.330 V | 2.315 V | 2.352 V | pending |
+| startup | <= 20 us | 2.31 us | 2.95 us | 2.42 us | 2.27 us | 2.85 us | 2.26 us | met |
 | reset_release (10 and 100 us ramps) | 1.05 to 1.25 V | 1.135 to 1.157 V | 1.141 to 1.161 V | 1.128 to 1.153 V | - | - | - | met |
 | reset_release_mismatch (20 samples, both ramps) | 1.05 to 1.25 V | 1.123 to 1.176 V | | | - | | | met |
 | reset_low_rail (project) | <= 0.2 | 9.4e-5 | 3.8e-4 | 7.4e-5 | - | - | - | met |
@@ -60,13 +62,22 @@ end of the run (1.23 V and falling, refused by the settling test).
 | limiter_stability (worst over shunt current) | >= 45 deg | 85.1 deg | 84.7 deg | 85.5 deg | - | - | - | met |
 | idle_current | <= 2 uA | 0.663 uA | | | - | | | met |
 | comparator_offset (sigma, 30 samples) | <= 6 mV | 2.63 mV | 2.49 mV | 2.85 mV | - | - | - | met |
-| system_rail (with logic, coil +5%, at 22 us) | >= 1.3 V | | | | 1.525 V | | | met |
+| system_rail (with logic, coil +5%, at 22 us) | >= 1.3 V | | | | 1.529 V | | | met |
 | system_search | >= 2 steps | | | | 4 | | | met |
 | search_first_step (project) | 1 | | | | 1 | | | met |
 | search_gains (project) | >= 2 | | | | 2 | | | met |
 | rectifier_rail (rectifier alone) | >= 1.3 V | | | | 1.436 V | 1.474 V | 1.408 V | met |
 | bank_step (bank alone) | 1.3 to 1.8% | 1.628% | 1.535% | 1.790% | 1.521% | 1.399% | 1.676% | met |
-| model, calibration, logic and flow rows | | | | | | | | not built, pending |
+| model_agreement (model against transistors, code 16) | <= 5% | | | | 2.66% | 2.03% | 4.39% | met |
+| calibration (model, -8 dBm, coil +-5%, 40 offsets) | >= 38 of 40 | | | | 40 | | | met |
+| calibration_cycles (stretch) | <= 40 | | | | 34 | | | met |
+| calibration_200k (project, model, -12 dBm, coil +-3%) | >= 38 of 40 | | | | 40 | | | met |
+| calibration_200k_cycles (project, stretch) | <= 40 | | | | 29 | | | met |
+| logic_bench (Icarus, around the rail equations) | 0 failures | | | | 0 | | | met |
+| logic_reset (unknown outputs after reset) | 0 | | | | 0 | | | met |
+| flow_setup (slow and fast Liberty, 5% derate) | >= 0 ns | | | | 787.6 ns | | | met |
+| flow_hold | >= 0 ns | | | | 0.228 ns | | | met |
+| flow_routing | 0 violations | | | | 0 | | | met |
 
 The system rows were run once, in CI, on the extracted rectifier; rectifier_rail was not run
 on the rectifier's schematic. bank_step is judged on the extraction, over the 110.1 fF that
@@ -82,15 +93,16 @@ no dip at that carry step.
 
 ![Power-up and search at typical](doc/system_tt.png)
 
-Checks made once outside CI, on this tree at typical (extracted rectifier, bank schematic, the
-netlist of the pce run):
+Checks made once outside CI at typical (extracted rectifier, bank schematic, the netlist of
+the pce run). The settle check and the carry step ran on 3b4e022, before the fixed tank's
+trim, and the code sweep after it:
 
 - Settle check (design review R4): pce at code 16 started 5% above and 5% below the final rail
   read 24.697% and 24.696%, a spread of 0.002% against 1% (`scripts/settle_check.py`).
 - Code sweep at -12 dBm into 200 kOhm, nominal coil (the coil check, `benches/rail_low.sp`
-  with the code changed): the rail reads 1.350, 1.373, 1.368 and 1.335 V at codes 14 to 17
-  and had not settled at code 18 (1.28 V, refused by the settling test). Code 15 is best, 4.9 mV
-  over code 16, so the coil check is not met (pending, coil_check).
+  with the code changed, after the fixed tank's trim to 6.75 um): the rail reads 1.369, 1.372
+  and 1.345 V at codes 15, 16 and 17, so code 16 is best by 3.0 mV (design notes, "Coil check
+  on the shared bus"). Before the trim code 15 led by 4.9 mV.
 - Carry step from code 17 to 15 at -12 dBm into 200 kOhm (`benches/carry_step.sp`): the rail
   dipped by 5 mV, from 1.352 V to 1.347 V, against the reset's falling threshold of 0.99 V, and
   rst_n stayed high.
@@ -163,13 +175,19 @@ time):
 
     make system-plot
 
-Everything that CI runs (the tests, the layouts, then `signoff run` of
+The datasheet's curves (`doc/rail_power.png`, `doc/rail_code.png`, `doc/calibration.png`),
+from the model bench's tables of the last `signoff run` of the top:
+
+    make datasheet-plot
+
+Everything that CI runs (the tests, the rail model, the layouts, then `signoff run` of
 `signoff/rectifier.toml`, `signoff/tuning_bank.toml` and `signoff/abbrect.toml`, each whole):
 
     make check
 
 The project needs `signoff`, the sign-off tool installed on the design machine, besides
-ngspice 45, Icarus Verilog 13, Magic with sky130A under PDK_ROOT, and Python 3.11 with
+ngspice 45, Icarus Verilog 13, OpenVAF (`make model` compiles the rail model), Yosys and
+OpenROAD with the stock flow under FLOW_HOME, Magic with sky130A under PDK_ROOT, and Python 3.11 with
 spicelib, NumPy, SciPy, Matplotlib and pytest (`.ci/run` installs the Python packages). The last line of `signoff run` is its verdict.
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list, `signoff/pending`, which `make check` prints first.
@@ -218,6 +236,9 @@ machine's eight cores.
 | offset | deck | hold and comparator at 1.4 V, ramped step | offset_mv | 10 s |
 | iq | deck | por, comparator, hold, limiter and bias at 1.5 V, clock running | iq_ua | 7.5 s |
 | rail (rectifier.toml) | deck | extracted rectifier behind the source and coil, -12 dBm, 200 kOhm, 12 MIM tank sizes | rail_v, tank_w_um | about 30 s |
+| model | command (`python3 -m abbrect.model`) | fits of the RF blocks alone with the rail held; the RF blocks behind the source and coil at -12, -10, -8 and -6 dBm into 60 and 200 kOhm, code 16; at tt, 160 calibrations with the RTL in d_cosim, the model, and the transistor reset, hold and comparator | rail_error_pct; at tt cal_hits, cal_cycles, cal_hits_200k, cal_cycles_200k | 19 min (ff_hot), 28 min (ss_cold), 40 min (tt, with the 160 calibrations) |
+| logic | command (`python3 -m abbrect.logic`), no corners | Icarus bench of tune_search around the rail's L-match equations, with the reset test | failures, unknown_outputs | 0.2 s |
+| flow | command (`python3 -m abbrect.flow`), no corners | stock OpenROAD flow on sky130hd, slow and fast Liberty, 1 MHz, 5% derate (`flow/run.sh`) | setup_slack_ns, hold_slack_ns, violations | about 1.4 min |
 | step (tuning_bank.toml) | deck | extracted bank at 1.7 V peak, rail held at 1.35 V, codes 0, 15, 16, 17 and 31, 20 periods after 1 us | step_pct, cap and Q at each code | 8.5 to 9 min |
 
 Outside CI: `benches/carry_step.sp` (12 min) and `scripts/settle_check.py` (14 min for two
@@ -228,20 +249,29 @@ the bridge alone.
 
 ## CI
 
-`.ci/run` installs make, patch and the Python packages, checks that ngspice, Icarus, Magic,
-signoff and the sky130A Magic setup are present, and runs `make check`. The CI run of 3b4e022
-(after it only the README and the design notes changed) on a clean clone with an empty HOME
-(2026-12-25) exited 0 after 37 min 27 s of wall time on 8 cores and 120.6 CPU-minutes (user
-and system time of `.ci/run` and everything it started, from `/usr/bin/time -v`). That is
-within the 160 CPU-minutes that keep a 2-core machine inside CI's limit, but over the 30
-minutes aimed at, because the bank's bench reads each code after 1 us (about 8 to 9 minutes a
-corner, run before the top's configuration). It ended SIGNOFF PASS for the rectifier, SIGNOFF
-PASS for the bank and SIGNOFF OPEN for the top, with every failure on the pending list. Both
-planted faults were caught: the rectifier's missing gate via
-fails lvs, and the reset's divider tap one segment low fails reset_release.
+`.ci/run` installs make, patch and the Python packages, checks that ngspice, Icarus, OpenVAF,
+Yosys, OpenROAD with the stock flow, Magic, signoff and the sky130A Magic setup are present,
+and runs `make check`. The CI run of 6ba87f1 (after it only the README, the datasheet and its
+pictures, the design notes, the design review and the pending list's wording changed) on a
+clean clone with an empty HOME (2026-12-25) exited 0 after 51 min 29 s of wall time on 8
+cores and 244.4 CPU-minutes (user and system time of `.ci/run` and everything it started, from
+`/usr/bin/time -v`). It ended SIGNOFF PASS for the rectifier, SIGNOFF PASS for the bank and
+SIGNOFF OPEN for the top, with every failure on the pending list (input_peak and
+input_peak_8dbm). All four planted faults were caught: the rectifier's missing gate via fails lvs, the reset's divider tap one segment low fails
+reset_release, the swapped hold phases fail calibration, and the inverted decision sense fails
+logic_bench.
+
+CI is over both of its aims. It needs 244 CPU-minutes against the 160 that would keep a 2-core
+machine inside CI's 120-minute limit, so on two cores it would run for about two hours and
+fail. The model bench takes about 87 CPU-minutes at the three corners (19 to 40 a corner) and
+the hold-swap fault reruns it at tt for about 40 more. Most of that is the check on the RF
+chain, whose bank takes five sixths of each run's time (0.5 us of the chain took 13.3 s of CPU,
+2.4 s without the bank), and whose points at a low rail and at the knee restart with longer
+records before they settle. Before the model bench, CI took 120.6 CPU-minutes (3b4e022).
 
 ## Notes
 
+- `doc/datasheet.rst` is the datasheet.
 - `doc/design_review.rst` holds the review findings and the runs that cover them.
 - `doc/design_notes.rst` keeps each design failure with its cause and fix.
 - The power measurement (`abbrect.power`) averages v times i over whole carrier periods on the
