@@ -252,7 +252,7 @@ xlimiter vrail 0 vref nbias 0 0 limiter
 
 def fit_limiter(folder):
     feeds = " ".join(f"{feed * 1e-6:g}" for feed in FEEDS_UA)
-    deck = f"""limiter, bias and reservoir fed from a current source, then at a held rail
+    deck = f"""limiter, bias and reservoir fed from a current source
 {header_lines()}.param feed = 5u
 ifeed 0 vrail {{feed}}
 xreservoir vrail 0 reservoir
