@@ -221,7 +221,8 @@ by 0.6% at ss_cold and 1.3% at ff_hot.
 Each bench runs at tt, ss_cold and ff_hot unless its row names fewer corners. CPU times are
 for one run on one thread of this machine, from the standalone runs above (pce, rail_low,
 rail_high, startup) and from signoff sim (the others), with up to eight runs sharing the
-machine's eight cores.
+machine's eight cores. The model bench runs up to four ngspice runs at once, each on one
+thread, and its figure is their sum.
 
 | Bench | Kind | Conditions | Figures | CPU a run |
 |---|---|---|---|---|
