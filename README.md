@@ -260,7 +260,8 @@ cores and 244.4 CPU-minutes (user and system time of `.ci/run` and everything it
 SIGNOFF OPEN for the top, with every failure on the pending list (input_peak and
 input_peak_8dbm). All four planted faults were caught: the rectifier's missing gate via fails lvs, the reset's divider tap one segment low fails
 reset_release, the swapped hold phases fail calibration, and the inverted decision sense fails
-logic_bench.
+logic_bench. A second CI run, on 9a63752 (the same circuits and benches), exited 0 with the same
+verdicts and figures after 57 min 40 s and 269.0 CPU-minutes, with the machine otherwise idle.
 
 CI is over both of its aims. It needs 244 CPU-minutes against the 160 that would keep a 2-core
 machine inside CI's 120-minute limit, so on two cores it would run for about two hours and
