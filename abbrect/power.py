@@ -278,7 +278,14 @@ def measure(path, *, port_p, port_n, branch, rail, load_ohms, available_w,
     voltage trace. Raises PowerError, or NotSettled when the rail has not settled.
     """
     names = [name for name in (port_p, port_n, branch, rail) if name is not None]
-    traces = read_traces(path, names)
+    return measure_traces(read_traces(path, names), port_p=port_p, port_n=port_n, branch=branch,
+                          rail=rail, load_ohms=load_ohms, available_w=available_w,
+                          frequency=frequency, window=window)
+
+
+def measure_traces(traces, *, port_p, port_n, branch, rail, load_ohms, available_w,
+                   frequency=CARRIER_HZ, window=WINDOW_PERIODS):
+    """As measure, on traces already read: "time" and the named arrays."""
     time = traces["time"]
 
     final_v = settled_final_value(time, traces[rail], frequency, window)
