@@ -4,7 +4,9 @@ import math
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from functools import partial
+from multiprocessing import get_context
 from pathlib import Path
 
 import numpy as np
@@ -12,14 +14,14 @@ from scipy.optimize import least_squares, nnls
 
 from abbrect.power import (
     CARRIER_HZ,
-    NotSettled,
     PowerError,
     available_power,
-    measure,
+    measure_traces,
     read_traces,
 )
-from abbrect.pce import code_lines
+from abbrect.pce import code_lines, source_peak
 from abbrect.rail_low import nominal_coil_h
+from abbrect.spice import Session, settle
 
 ROOT = Path.cwd()
 OSDI = ROOT / "build" / "abbrect_rail.osdi"
@@ -40,15 +42,16 @@ FEEDS_UA = (5, 150)
 QUIESCENT_RAIL = 1.4
 
 # CHECK ON THE CHAIN
-CHECK_DBM = (-12, -10, -8, -6)
+CHECK_DBM = (-12, -10, -8, -6)  # in this order, on one run a load
 CHECK_LOADS = (60e3, 200e3)
 CHECK_CODE = 16
-CHECK_RESTARTS = 2  # each from the fitted final value of the run before
-CHECK_GROWTH = 3  # record of a restart against the run before
-# The bank's open plates pump up over the first microsecond, so no record is shorter than 2.5 us.
-CHECK_US = {60e3: 2.5, 200e3: 4.0}
-CHECK_KNEE_US = 12
-KNEE_BAND_V = 0.02
+# The bank's open plates pump up over the first microsecond, so the first power is held at
+# least 2.5 us. Later powers start from a settled bank.
+CHECK_FIRST_US = {60e3: 2.5, 200e3: 4.0}
+CHECK_NEXT_US = {60e3: 1.5, 200e3: 2.5}
+CHECK_CHUNK_US = 0.5
+# At the limiter's knee the shunt gate, about 0.8 pF on a 100 nA OTA, takes about 10 us.
+CHECK_CHUNKS = 24  # looks after the first one, at each power
 
 # CALIBRATION
 CALIBRATION_SEEDS = tuple(range(1, 41))
@@ -346,7 +349,7 @@ end
 
 
 # TRANSISTOR CHAIN
-CHAIN_DECK = """matched chain at {dbm} dBm into {load:g} Ohm, code {code}
+CHAIN_DECK = """matched chain into {load:g} Ohm, code {code}, from {dbm} dBm up
 {header}.param dbm = {dbm}
 .param coil_scale = 1
 .include {root}/benches/source.inc
@@ -369,54 +372,68 @@ rload vrail 0 {load:g}
 .ic v(vrail)={start_v:.4f}
 
 * Started from the operating point at that rail, as the fits are. From a uic start the bank's
-* open plates and bus drift for 10 us or more at a low rail, and restarts never settle.
-.tran 20p {run_us:.3g}u 0 50p
-.control
-set filetype=binary
-save vrail rf_p rf_n i(vport)
-run
-write {raw} vrail rf_p rf_n i(vport)
-.endc
+* open plates and bus drift for 10 us or more at a low rail.
+* The run stops at each power and goes on from there, so tstop only bounds the sweep.
+.tran 20p {limit_us:g}u 0 50p
+.save vrail rf_p rf_n i(vport)
 .end
 """
+CHAIN_TRACES = ("v(vrail)", "v(rf_p)", "v(rf_n)", "i(vport)")
 
 
-def chain_rail(folder, dbm, load, start_v, params):
-    """Settled transistor rail of the matched chain, started at the model's rail."""
-    tag = f"chain_{-dbm}dbm_{load / 1e3:g}k"
-    peak = math.sqrt(400 * 10 ** ((dbm - 30) / 10))
-    # The limiter's shunt gate starts at 0 V and carries about 0.8 pF on a 100 nA OTA, so at the
-    # knee the rail surges and takes about 10 us to come back.
-    run_us = CHECK_KNEE_US if start_v > params["knee_v"] - KNEE_BAND_V else CHECK_US[load]
-    for attempt in range(CHECK_RESTARTS + 1):
-        raw = f"{tag}_{attempt}.raw"
-        run_ngspice(folder, f"{tag}_{attempt}", CHAIN_DECK.format(
-            dbm=dbm, load=load, code=CHECK_CODE, header=header_lines(), root=ROOT,
-            code_lines=code_lines(CHECK_CODE), start_v=start_v, run_us=run_us, raw=raw))
-        if not (folder / raw).exists():
-            raise ModelError(f"no raw file from {tag}_{attempt}")
-        try:
-            result = measure(folder / raw, port_p="v(rf_p)", port_n="v(rf_n)", branch="i(vport)",
-                             rail="v(vrail)", load_ohms=load, available_w=available_power(peak))
-            return result.rail_v
-        except NotSettled as error:
-            print(f"{tag}: {error}; restarting from {error.final_v:.4f} V", file=sys.stderr)
-            start_v = error.final_v
-            run_us *= CHECK_GROWTH
-    raise ModelError(f"{tag} did not settle in {CHECK_RESTARTS + 1} runs")
+def chain_sweep(folder, load, start_v):
+    """Settled transistor rails of the matched chain at each check power in turn, in one run.
+
+    The run starts at the lowest power from the model's rail there. Each later power starts
+    from the settled state of the one before.
+    """
+    tag = f"chain_{load / 1e3:g}k"
+    limit_us = (CHECK_FIRST_US[load] + (len(CHECK_DBM) - 1) * CHECK_NEXT_US[load] +
+                len(CHECK_DBM) * CHECK_CHUNKS * CHECK_CHUNK_US)
+    deck = folder / f"{tag}.sp"
+    deck.write_text(CHAIN_DECK.format(
+        dbm=CHECK_DBM[0], load=load, code=CHECK_CODE, header=header_lines(), root=ROOT,
+        code_lines=code_lines(CHECK_CODE), start_v=start_v, limit_us=limit_us))
+    session = Session(folder / f"{tag}.log")
+    session.load(deck)
+    rails = {}
+    held = {}
+    start_s, first_us = 0.0, CHECK_FIRST_US[load]
+    try:
+        for dbm in CHECK_DBM:
+            peak = source_peak(dbm)
+            if rails:
+                start_s, first_us = session.vector("time")[-1], CHECK_NEXT_US[load]
+                session.command(f"alter @vsource[sin] = [ 0 {peak:.6g} {CARRIER_HZ:g} ]")
+            judge = partial(measure_traces, port_p="v(rf_p)", port_n="v(rf_n)", branch="i(vport)",
+                            rail="v(vrail)", load_ohms=load, available_w=available_power(peak))
+            result, traces = settle(session, start_s, first_us * 1e-6, CHECK_CHUNK_US * 1e-6,
+                                    CHECK_CHUNKS, CHAIN_TRACES, judge)
+            rails[dbm] = result.rail_v
+            held[dbm] = (start_s, traces["time"][-1])
+    finally:
+        session.close()
+    return rails, held
 
 
 def check(folder, params):
-    points = [(dbm, load) for dbm in CHECK_DBM for load in CHECK_LOADS]
     predicted = {}
-    for dbm, load in points:
-        predicted[dbm, load] = model_sweep(folder, params, dbm, load, 0,
-                                           name=f"model_{-dbm}dbm_{load / 1e3:g}k")[CHECK_CODE]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {point: pool.submit(chain_rail, folder, *point, predicted[point], params)
-                   for point in points}
-        measured = {point: future.result() for point, future in futures.items()}
-    return predicted, measured
+    for dbm in CHECK_DBM:
+        for load in CHECK_LOADS:
+            predicted[dbm, load] = model_sweep(folder, params, dbm, load, 0,
+                                               name=f"model_{-dbm}dbm_{load / 1e3:g}k")[CHECK_CODE]
+    # ngspice keeps one circuit a process, so each load's sweep has a process of its own
+    with ProcessPoolExecutor(max_workers=len(CHECK_LOADS), mp_context=get_context("spawn")) as pool:
+        futures = {load: pool.submit(chain_sweep, folder, load, predicted[CHECK_DBM[0], load])
+                   for load in CHECK_LOADS}
+        measured = {}
+        held = {}
+        for load, future in futures.items():
+            rails, times = future.result()
+            for dbm in CHECK_DBM:
+                measured[dbm, load] = rails[dbm]
+                held[dbm, load] = times[dbm]
+    return predicted, measured, held
 
 
 # CALIBRATION
@@ -553,13 +570,15 @@ def main():
         params = fit(folder)
         for name, value in sorted(params.items()):
             print(f"# fit {name} = {value:.5g}")
-        predicted, measured = check(folder, params)
+        predicted, measured, held = check(folder, params)
         errors = []
         for point in sorted(predicted):
             error = 100 * abs(predicted[point] - measured[point]) / measured[point]
             errors.append(error)
+            start_s, end_s = held[point]
             print(f"# {point[0]} dBm into {point[1] / 1e3:g} kOhm: model {predicted[point]:.4f} V, "
-                  f"transistors {measured[point]:.4f} V, {error:.2f}%")
+                  f"transistors {measured[point]:.4f} V, {error:.2f}%, "
+                  f"held {start_s * 1e6:.2f} to {end_s * 1e6:.2f} us")
         print(f"rail_error_pct = {max(errors):.3f}")
         write_curves(folder, params, predicted, measured)
         if corner == "tt":
