@@ -33,18 +33,25 @@ $(BUILD)/abbrect_rail.osdi: model/abbrect_rail.va | $(BUILD)
 # LAYOUT
 # Each cell is drawn in a fresh folder of its own, because Magic would load and paint over a
 # .mag left by an earlier run. The paths are relative, so that the faults check's copy of the
-# project builds into its own tree. Magic exits cleanly after a failed script, so the GDS is
-# checked for.
+# project builds into its own tree. layout/extract.tcl then extracts each GDS flat, with
+# signoff's settings, into extract/CELL.spice, and scripts/merge_extraction.py writes
+# CELL.merged.spice from it: the same netlist with its parallel devices merged, which the
+# configurations simulate (their extracted key). Magic exits cleanly after a failed script, so
+# the GDS and the extraction are checked for.
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS = rectifier tuning_bank
 
 layout: | $(BUILD)
 	@for cell in $(LAYOUT_CELLS); do \
 	  rm -rf $(BUILD)/layout/$$cell; \
-	  mkdir -p $(BUILD)/layout/$$cell; \
+	  mkdir -p $(BUILD)/layout/$$cell/extract; \
 	  (cd $(BUILD)/layout/$$cell && $(MAGIC) ../../../layout/$$cell.tcl </dev/null >magic.log 2>&1); \
 	  grep "DRC errors" $(BUILD)/layout/$$cell/magic.log; \
 	  test -s $(BUILD)/layout/$$cell/$$cell.gds || { echo "error: no GDS for $$cell"; tail $(BUILD)/layout/$$cell/magic.log; exit 1; }; \
+	  (cd $(BUILD)/layout/$$cell/extract && CELL=$$cell $(MAGIC) ../../../../layout/extract.tcl </dev/null >magic.log 2>&1); \
+	  test -s $(BUILD)/layout/$$cell/extract/$$cell.spice || { echo "error: no extraction of $$cell"; tail $(BUILD)/layout/$$cell/extract/magic.log; exit 1; }; \
+	  python3 scripts/merge_extraction.py $(BUILD)/layout/$$cell/extract/$$cell.spice circuit/$$cell.spice \
+	    $(BUILD)/layout/$$cell/$$cell.merged.spice || exit 1; \
 	done
 
 $(BUILD):
