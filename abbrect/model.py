@@ -374,6 +374,7 @@ rload vrail 0 {load:g}
 * Started from the operating point at that rail, as the fits are. From a uic start the bank's
 * open plates and bus drift for 10 us or more at a low rail.
 * The run stops at each power and goes on from there, so tstop only bounds the sweep.
+.option klu
 .tran 20p {limit_us:g}u 0 50p
 .save vrail rf_p rf_n i(vport)
 .end

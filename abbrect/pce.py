@@ -51,6 +51,7 @@ rload vrail 0 {load:g}
 .ic v(vrail)={start_v:.4f}
 
 * The run stops at each code and goes on from there, so tstop only bounds the climb.
+.option klu
 .tran 20p {limit_us:g}u 0 50p uic
 .save vrail rf_p rf_n i(vport)
 .end

@@ -18,6 +18,7 @@ rcode0 b0 0 1k
 xdut rf_p rf_n vrail 0 ibias vref clk_in clk rst_n cmp b4 b3 b2 b1 b0 track_a track_b strobe abbrect
 rload vrail 0 200k
 
+.option klu
 .tran 20p 8u 0 50p uic
 .control
 save vrail rf_p rf_n

@@ -20,6 +20,7 @@ rload vrail 0 200k
 * started near its final value, so the record holds the last part of the approach
 .ic v(vrail)=1.3
 
+.option klu
 * The post fits the approach over the whole record and refuses an unsettled rail.
 .tran 20p 8u 0 50p uic
 .control

@@ -32,6 +32,7 @@ rload vrail 0 60k
 
 * 22 us takes the search through the rejected first step and two kept down steps,
 * which is what the rows need; the whole search runs to about 40 us at this coil.
+.option klu
 .tran 20p 22u 0 50p uic
 .control
 set filetype=binary
