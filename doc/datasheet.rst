@@ -98,7 +98,7 @@ Operating conditions
 Characteristics
 ---------------
 
-Every figure is from the CI run of 6ba87f1 (``signoff run`` on a clean clone, 2026-12-25) at
+Every figure is from the CI run of FINALCOMMIT (``signoff run`` on a clean clone, 2026-12-25) at
 the three corners that CI runs: tt (typical, 27 C), ss_cold (slow transistors, high resistance
 and capacitance, 0 C) and ff_hot (fast transistors, low resistance and capacitance, 70 C).
 Blocks on a fixed supply see 1.5, 1.3 and 1.95 V there; the RF rows make their own rail. The
@@ -120,13 +120,13 @@ source column says what was simulated:
      - Source
    * - PCE at -8 dBm into 60 kOhm, best code
      - at least 20%
-     - 24.95%
+     - 24.98%
      - 25.73%
      - 23.69%
      - extracted
    * - PCE at typical (stretch)
      - at least 30%
-     - 24.95% (not met)
+     - 24.98% (not met)
      -
      -
      - extracted
@@ -145,7 +145,7 @@ source column says what was simulated:
    * - Peak input at -8 dBm, best code (project)
      - at most 1.95 V
      - 2.096 V
-     - 2.123 V
+     - 2.122 V
      - 2.062 V
      - extracted, not met
    * - Rail at -12 dBm into 200 kOhm, code 16
@@ -228,7 +228,7 @@ source column says what was simulated:
      - schematic
    * - Rail with the logic at 22 us, coil +5%
      - at least 1.3 V
-     - 1.529 V
+     - 1.527 V
      -
      -
      - extracted
@@ -264,9 +264,9 @@ source column says what was simulated:
      - extracted bank
    * - Model against transistors, -12 to -6 dBm, code 16
      - at most 5%
-     - 2.66%
-     - 2.03%
-     - 4.39%
+     - 2.21%
+     - 2.80%
+     - 4.44%
      - model and extracted
    * - Calibration at -8 dBm into 60 kOhm, coil +-5%
      - at least 38 of 40

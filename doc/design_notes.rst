@@ -668,3 +668,70 @@ rectifier, unless a corner is named):
 - At -12 dBm into 200 kOhm a coil 5% low leaves the model's rail at code 16 at 0.99 V, under the
   reset's release, so the tag does not start and no search runs. calibration_200k is therefore
   taken with the coil 3% off.
+
+CI over its budget
+------------------
+
+Two clean-clone CI runs on another machine of this class failed on time, one after 2 h 38 min
+and 758 CPU-minutes, where our own runs had taken 244 and 269. We measured each bench alone at
+typical under ``/usr/bin/time -v`` (README, "Benches") and one run of the top with ngspice's
+``rusage all``. Half a microsecond of the top at typical from a discharged start took 21.5 s
+of analysis here: 1451 equations, 10,019 time points and 3.2 iterations a point, with 72% of
+the time in device evaluation. The step sits at its 50 ps maximum throughout. With the bank
+taken out the same run had 569 equations and took 7.2 s, so the bank's schematic carries two
+thirds of the top's time. In the RF chain of the model bench it carries five sixths.
+
+These changes went in, none of them to a circuit or a settling rule:
+
+- pce climbs the codes on one transient run. ngspice runs as a shared library
+  (``abbrect/spice.py``), stops at each look, and the climb changes the code by altering the
+  bench's pull resistors. Code 16 is held 3 us from its set start, as the single runs were,
+  and each later code from 2 us on. Every code is held, in 0.5 us steps, until the settling
+  test accepts the record since its code change. At typical the climb took 6.5 CPU-minutes and
+  read 24.98%, 1.5367 V, code 15 and 2.096 V, against 24.95%, 1.537 V, 15 and 2.096 V from the
+  separate runs.
+- The model check sweeps the power from -12 to -6 dBm on one run a load, with each power held
+  until it settles. The first power starts from the operating point at the model's rail, as
+  before, and the later ones from the settled state of the power before. The transistor rails
+  moved by up to 0.4% against the separate runs, within the settling test's 0.5%, so
+  rail_error_pct moved too (2.66 to 2.26% at tt, 4.39 to 4.44% at ff_hot).
+- The drawn blocks are simulated from Magic's extraction with parallel devices merged
+  (``scripts/merge_extraction.py``, run by ``make layout``). The bank's 398 MOS devices become
+  189, its eight MIMs two, and its 34 shorted dummies are left out. bank_step read 1.52116% on
+  both netlists at typical, and the step bench took 306 s of CPU against 596 s. The rectifier's
+  eight devices are four pairs in parallel and become four.
+- The RF benches of the top and the model's chain use KLU. Six runs of half a microsecond of
+  the top, three with each solver at once, took 19.0 to 19.8 s with KLU and 20.9 to 22.8 s
+  without. startup read the same 2.2746 us with both, and pce, rail_low and rail_high read
+  the figures of the runs without it.
+
+Two things were tried and left out:
+
+- A 100 ps maximum step halved the top's time, but rail_low at typical read 1.303 V and
+  897.9 MHz against 1.372 V and 902.3 MHz at 50 ps. The tank at 900 MHz needs the shorter step.
+  rail_high agreed within 2 mV.
+- Device bypass saved 7% on one run and changed the iteration count.
+
+Calibration stays in the model bench. The locked rows calibration and calibration_cycles read
+``model.cal_hits`` and ``model.cal_cycles``, so a bench of its own can't feed them. The
+hold-swap fault therefore still reruns the whole model bench at typical, about 25
+CPU-minutes, of which the 160 calibrations take about 5.
+
+KLU was first set for every bench of the top, and the CI run of 1585b0f failed on it. At tt
+the loop bench's operating point fell back to gmin stepping, which overflowed in the kit's
+poly resistor ("1.44173e+160 out of range"), so ngspice reported an error and
+limiter_stability was not measured. Every offset sample needed gmin stepping too, and two of
+them ended in the transient fallback, where a latch can be left unsettled. With the default
+solver both benches find their operating points directly. KLU is now set in the decks of the
+RF benches and the model's chain only. The RF benches start with uic. The chain's operating
+point needs dynamic gmin stepping with KLU, which completes, and it lies within 0.35 mV of the
+default solver's at every node (tt, 200 kOhm, one run of each).
+
+The shared library brought two failures of its own:
+
+- It does not read the ``.spiceinit`` that signoff leaves in ``SPICE_USERINIT_DIR``, so the
+  first climb loaded the kit without HSPICE compatibility. The session now issues that file's
+  lines before it loads a deck.
+- The stop time went to ngspice with six digits. A stop could then fall just short of the time
+  asked for, and the session refused the run ("the run ended at 1.2000e-05 s, before
+  1.2000e-05 s"). The stop now has twelve digits.

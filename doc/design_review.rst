@@ -45,7 +45,7 @@ First review
        high.
      - serious
      - abbrect.power fits an exponential to the per-period means and accepts only a last window
-       within 0.5% of the fitted final value; pce restarts a run from the fitted value.
+       within 0.5% of the fitted final value; pce holds each code until the test accepts it.
      - tests/test_power.py (rail stopped 3% short is refused); pce. The pce run started 5%
        high and 5% low is not run yet and is in the pending list
    * - R5
@@ -202,3 +202,80 @@ cover them are this project's; the figures they quote are in the design notes an
      - Traced and measured once at -12 dBm into 200 kOhm against the reset's falling
        threshold (design notes, "Rail dip at a carry step").
      - benches/carry_step.sp, run once outside CI
+
+Fourth review
+-------------
+
+The fourth reading took the landed design with the drawn rectifier, the model, the logic and
+the datasheet. It read the project as a designer would, extracted one kit MIM in Magic, ran
+short block benches, and made two CI runs on clean clones of this machine class. D6 is partly
+fixed by the cost work recorded in the README ("Benches" and "CI"), and CI is still over its
+CPU budget. D1 to D5 stay open: D2 and D4 are taken up next with the parasitics that follow the
+capacitance corner, and D1, D3 and D5 with the drawn port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The drawn bank is not in the top. Its extraction reads 98.0 fF at code 16 against
+       63.7 fF on the schematic, and on it the top's rail falls from 1.3 V to 0.91 V within
+       1 us at -12 dBm into 200 kOhm at typical, so the search would never start.
+     - fatal
+     - Open. The bank's passive share is to be cut and budgeted, the fixed tank drawn, and the
+       fixed tank and coil picked again on the drawn port.
+     - pending layout_tuning_bank; later pce, rail_low, rail_high, startup and system with
+       every RF block's layout key
+   * - D2
+     - The fixed tank leaves out its MIM plates. A 17 x 17 um MIM puts 7.71 fF from its bottom
+       plate and 1.75 fF from its top plate on the substrate, about 3.9 fF across the port,
+       which would move the mid-code resonance from 902 to about 887 MHz at typical.
+     - serious
+     - Open. Every MIM on an RF or bus net that is still a schematic is to carry its plate
+       capacitance from a one-device extraction, until the fixed tank is drawn.
+     - later tank_resonance and best_code on that netlist
+   * - D3
+     - Open bank plates pass 1.95 V at -6 dBm. At ff_hot from a discharged start the open
+       upper plates peak at 2.04 to 2.09 V and still rise, and the bus and the fixed tank's gate
+       node reach 2.34 and 2.37 V at their clamps.
+     - serious (device voltage)
+     - Open. Each open plate is to get a defined DC level that settles within a microsecond and
+       costs under 1% of the port's power at -12 dBm, or its devices are to be rated for the
+       swing.
+     - later a project row on the peak plate, bus and gate-node voltage at -6 dBm
+   * - D4
+     - The extracted and estimated wiring is one number at every corner, while the kit moves
+       field-oxide capacitance by +19% and -19% (sw_fox_cap). With D2's plates, a rail_low run
+       read 1.28 V at tt and 1.08 V at ss_cold, both still falling.
+     - serious
+     - Open. Every extracted and estimated wiring capacitance on the RF port is to follow
+       sw_fox_cap.
+     - later tank_resonance, rail_low_power and best_code at every corner on that netlist
+   * - D5
+     - The model is fitted on an unsettled bank. From an operating-point start the bank at
+       code 16 reads 84.19 fF at 1 us and 85.97 fF at 12 us at ff_hot, and the fits read at
+       1 us, about one code low.
+     - serious
+     - Open. D3's plate level removes the drift. The datasheet is to state the model's best-code
+       bias, that calibration hits are counted against the model's own optimum, and the start
+       range at -12 dBm.
+     - later model_agreement at every corner and the datasheet
+   * - D6
+     - CI was too slow for its machine. Two clean-clone CI runs failed on time, one of them at
+       758 CPU-minutes, against 244 on the machine that made the README's figures. The top
+       cost 109 s of CPU a simulated microsecond on that machine.
+     - fatal (landing)
+     - Partly fixed. pce climbs the codes on one run and the model check sweeps the power on one
+       run a load, each point held until the settling test accepts it. The drawn blocks are
+       simulated from Magic's extraction with parallel devices merged, the RF benches use KLU,
+       and every time-out is at least three times the bench's wall time in CI. CI still needs
+       CPUMIN CPU-minutes against 160. Calibration can't leave the model bench while the
+       locked rows read ``model.cal_hits``, so the hold-swap fault reruns the whole model
+       bench, and the bank's schematic takes two thirds of every top run.
+     - CI's CPU-minutes from ``/usr/bin/time -v`` and each bench's CPU in the README;
+       tests/test_spice.py; signoff/pending, ci_cpu and calibration_bench

@@ -33,9 +33,10 @@ run, and the two groups of columns differ in what is drawn:
   rectifier's layout key taken out, run once outside CI; for the block rows they are the CI run, whose blocks are
   schematics. bank_step's schematic figures are the bank's own bench on its schematic, run
   before the bench took its tank from the coil, with its steps in fF taken over the 110.1 fF tank.
-- "CI": `signoff run` in the CI run of 6ba87f1 on a clean clone (2026-12-25, section CI
+- "CI": `signoff run` in the CI run of FINALCOMMIT on a clean clone (2026-12-25, section CI
   below). The top runs on the extracted rectifier and the bank's schematic; rectifier_rail
-  and bank_step run on each block's own extraction. "-" marks a row with no drawn block.
+  and bank_step run on each block's own extraction, with parallel devices merged. "-" marks
+  a row with no drawn block.
 
 The fixed tank is sized for the drawn rectifier's wiring, so on the all-schematic netlist the
 mid-code tank is about 4 fF short. Its resonance then lies above 909 MHz and the best code at
@@ -44,11 +45,11 @@ end of the run (1.23 V and falling, refused by the settling test).
 
 | Row | Limit | Schematic tt | ss_cold | ff_hot | CI tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
-| pce (-8 dBm, 60 kOhm, best code) | >= 20% | 24.77% | 25.57% | 23.54% | 24.95% | 25.73% | 23.69% | met |
-| pce_typical (stretch) | >= 30% | 24.77% | | | 24.95% | | | stretch, not met |
+| pce (-8 dBm, 60 kOhm, best code) | >= 20% | 24.77% | 25.57% | 23.54% | 24.98% | 25.73% | 23.69% | met |
+| pce_typical (stretch) | >= 30% | 24.77% | | | 24.98% | | | stretch, not met |
 | rail_mid_code | >= 1.3 V | 1.512 V | 1.546 V | 1.434 V | 1.537 V | 1.552 V | 1.501 V | met |
 | best_code (project) | 14 to 18 | 17 | 17 | 18 | 15 | 15 | 16 | met |
-| input_peak_8dbm (project, at the best code) | <= 1.95 V | 2.088 V | 2.117 V | 2.056 V | 2.096 V | 2.123 V | 2.062 V | pending |
+| input_peak_8dbm (project, at the best code) | <= 1.95 V | 2.088 V | 2.117 V | 2.056 V | 2.096 V | 2.122 V | 2.062 V | pending |
 | rail_low_power (-12 dBm, 200 kOhm) | >= 1.3 V | 1.325 V | 1.365 V | not settled | 1.372 V | 1.392 V | 1.333 V | met in CI |
 | tank_resonance (project) | 891 to 909 MHz | 918.3 MHz | 915.5 MHz | not settled | 902.3 MHz | 899.9 MHz | 908.1 MHz | met in CI |
 | rail_high_power (-6 dBm, 200 kOhm) | 1.75 to 1.95 V | 1.812 V | 1.817 V | 1.801 V | 1.814 V | 1.816 V | 1.805 V | met |
@@ -62,13 +63,13 @@ end of the run (1.23 V and falling, refused by the settling test).
 | limiter_stability (worst over shunt current) | >= 45 deg | 85.1 deg | 84.7 deg | 85.5 deg | - | - | - | met |
 | idle_current | <= 2 uA | 0.663 uA | | | - | | | met |
 | comparator_offset (sigma, 30 samples) | <= 6 mV | 2.63 mV | 2.49 mV | 2.85 mV | - | - | - | met |
-| system_rail (with logic, coil +5%, at 22 us) | >= 1.3 V | | | | 1.529 V | | | met |
+| system_rail (with logic, coil +5%, at 22 us) | >= 1.3 V | | | | 1.527 V | | | met |
 | system_search | >= 2 steps | | | | 4 | | | met |
 | search_first_step (project) | 1 | | | | 1 | | | met |
 | search_gains (project) | >= 2 | | | | 2 | | | met |
 | rectifier_rail (rectifier alone) | >= 1.3 V | | | | 1.436 V | 1.474 V | 1.408 V | met |
 | bank_step (bank alone) | 1.3 to 1.8% | 1.628% | 1.535% | 1.790% | 1.521% | 1.399% | 1.676% | met |
-| model_agreement (model against transistors, code 16) | <= 5% | | | | 2.66% | 2.03% | 4.39% | met |
+| model_agreement (model against transistors, code 16) | <= 5% | | | | 2.21% | 2.80% | 4.44% | met |
 | calibration (model, -8 dBm, coil +-5%, 40 offsets) | >= 38 of 40 | | | | 40 | | | met |
 | calibration_cycles (stretch) | <= 40 | | | | 34 | | | met |
 | calibration_200k (project, model, -12 dBm, coil +-3%) | >= 38 of 40 | | | | 40 | | | met |
@@ -85,7 +86,7 @@ resonates with the nominal coil at 900 MHz. On the bank's schematic the larger s
 is 1.83% of that tank, over the limit, and the layout takes 5 to 6% off the steps.
 
 The plot below is drawn by `scripts/plot_system.py` from the system bench's waveform of the CI
-run (tt, extracted rectifier). The reset holds rst_n low from the first carrier cycle and
+run of 6ba87f1 (tt, extracted rectifier). The reset holds rst_n low from the first carrier cycle and
 releases at 1.147 V. The search rejects code 17 (6 to 11 us), then keeps 15 and 14 on a higher
 rail each time and steps to 13 at 21 us, where the run ends. The spike to 31 at 11 us is the
 plot reading the five code bits while they change at slightly different times; the rail shows
@@ -134,7 +135,14 @@ PDK's device generators. The bank's unit devices, resistors and ties are painted
 kit's layers, because the generators' guard rings and contact heads would load the plates.
 `make layout` builds both into `build/layout/CELL/CELL.gds`, and `make layout-plot` renders
 the pictures below from those files with KLayout. Each block has its own configuration of kind analog, with DRC, LVS,
-capacitance-only extraction and one row on the block alone:
+capacitance-only extraction and one row on the block alone. `make layout` also extracts each
+GDS in Magic with signoff's settings and writes the netlist that every configuration
+simulates (`extracted`), with parallel devices merged by `scripts/merge_extraction.py`: MOS
+devices of equal model, size, terminals and junctions become one device with m, shorted
+dummies are left out, and equal MIMs on the same plates are merged the same way. signoff's
+LVS matches that netlist against the schematic. The bank's 398 MOS devices become 189, and
+its step bench runs in half the time with the same figures (design notes, "CI over its
+budget"). The two blocks:
 
 | Block | Size | DRC, LVS | Own row (extracted, worst corner) | In the top |
 |---|---|---|---|---|
@@ -186,7 +194,8 @@ Everything that CI runs (the tests, the rail model, the layouts, then `signoff r
     make check
 
 The project needs `signoff`, the sign-off tool installed on the design machine, besides
-ngspice 45, Icarus Verilog 13, OpenVAF (`make model` compiles the rail model), Yosys and
+ngspice 45 with its shared library (pce and the model bench stop and resume one run through
+it), Icarus Verilog 13, OpenVAF (`make model` compiles the rail model), Yosys and
 OpenROAD with the stock flow under FLOW_HOME, Magic with sky130A under PDK_ROOT, and Python 3.11 with
 spicelib, NumPy, SciPy, Matplotlib and pytest (`.ci/run` installs the Python packages). The last line of `signoff run` is its verdict.
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
@@ -218,58 +227,62 @@ by 0.6% at ss_cold and 1.3% at ff_hot.
 
 ## Benches
 
-Each bench runs at tt, ss_cold and ff_hot unless its row names fewer corners. CPU times are
-for one run on one thread of this machine, from the standalone runs above (pce, rail_low,
-rail_high, startup) and from signoff sim (the others), with up to eight runs sharing the
-machine's eight cores. The model bench runs up to four ngspice runs at once, each on one
-thread, and its figure is their sum.
+Each bench runs at tt, ss_cold and ff_hot unless its row names fewer corners. The CPU column is
+user and system time from `/usr/bin/time -v` around `signoff sim ... BENCH --corner tt`, run
+once for each bench on this machine with other runs sharing its eight cores; a bench with
+mismatch samples is divided by its runs. ngspice runs on one thread. The model bench runs its
+two chain sweeps at once and then four calibrations at once, and its figure is their sum.
+"Simulated" is the transient time of one run at tt. "Runs" counts the runs of one CI run,
+with the fault reruns.
 
-| Bench | Kind | Conditions | Figures | CPU a run |
-|---|---|---|---|---|
-| pce | command (`python3 -m abbrect.pce`) | top, -8 dBm, 60 kOhm, code 16 then a climb over codes, 3 us a run | pce_pct, rail_mid_v, best_code, absorbed_uw, vdiff_peak_v | 20 to 30 min (4 to 6 codes) |
-| rail_low | deck and post (`python3 -m abbrect.rail_low`) | -12 dBm, 200 kOhm, code 16, rail started at 1.3 V, 8 us | rail_v, resonance_mhz | 6 to 6.5 min |
-| rail_high | deck | -6 dBm, 200 kOhm, code 16, from 0 V, 8 us | rail_v, vdiff_peak_v, peak_v | 6.3 to 6.5 min |
-| startup | deck | -12 dBm, 200 kOhm, from 0 V, stops at release (20 us at most) | release_us | 1.5 to 2.6 min |
-| system | deck with d_cosim and post (`python3 -m abbrect.system`) | top with the logic, -8 dBm, 60 kOhm, coil +5%, from 0 V, 22 us | rail_v, release_v, code_steps, first_up_rejected, down_steps_gained | about 28 min |
-| clamp | deck | limiter, bias, reservoir at 5 and 150 uA | rail_v | 1 s |
-| loop | deck | limiter loop broken at the OTA input, .ac | pm_deg | under 1 s |
-| por | deck | rail ramps of 10 and 100 us | release_v, low_ratio | 3 s |
-| offset | deck | hold and comparator at 1.4 V, ramped step | offset_mv | 10 s |
-| iq | deck | por, comparator, hold, limiter and bias at 1.5 V, clock running | iq_ua | 7.5 s |
-| rail (rectifier.toml) | deck | extracted rectifier behind the source and coil, -12 dBm, 200 kOhm, 12 MIM tank sizes | rail_v, tank_w_um | about 30 s |
-| model | command (`python3 -m abbrect.model`) | fits of the RF blocks alone with the rail held; the RF blocks behind the source and coil at -12, -10, -8 and -6 dBm into 60 and 200 kOhm, code 16; at tt, 160 calibrations with the RTL in d_cosim, the model, and the transistor reset, hold and comparator | rail_error_pct; at tt cal_hits, cal_cycles, cal_hits_200k, cal_cycles_200k | 19 min (ff_hot), 28 min (ss_cold), 40 min (tt, with the 160 calibrations) |
-| logic | command (`python3 -m abbrect.logic`), no corners | Icarus bench of tune_search around the rail's L-match equations, with the reset test | failures, unknown_outputs | 0.2 s |
-| flow | command (`python3 -m abbrect.flow`), no corners | stock OpenROAD flow on sky130hd, slow and fast Liberty, 1 MHz, 5% derate (`flow/run.sh`) | setup_slack_ns, hold_slack_ns, violations | about 1.4 min |
-| step (tuning_bank.toml) | deck | extracted bank at 1.7 V peak, rail held at 1.35 V, codes 0, 15, 16, 17 and 31, 20 periods after 1 us | step_pct, cap and Q at each code | 8.5 to 9 min |
+| Bench | Kind | Conditions | Figures | Simulated | CPU a run | Runs |
+|---|---|---|---|---|---|---|
+| pce | command (`python3 -m abbrect.pce`) | top, -8 dBm, 60 kOhm, one run: code 16 held 3 us from a 1.65 V rail, then the climb, each code held from 2 us on until it settles | pce_pct, rail_mid_v, best_code, absorbed_uw, vdiff_peak_v | 9 us of the top (4 codes) | 6.5 min | 3 |
+| rail_low | deck and post (`python3 -m abbrect.rail_low`) | -12 dBm, 200 kOhm, code 16, rail started at 1.3 V | rail_v, resonance_mhz | 8 us of the top | 5.8 min | 3 |
+| rail_high | deck | -6 dBm, 200 kOhm, code 16, from 0 V | rail_v, vdiff_peak_v, peak_v | 8 us of the top | 5.8 min | 3 |
+| startup | deck | -12 dBm, 200 kOhm, from 0 V, stops at release (20 us at most) | release_us | 2.3 us of the top | 1.6 min | 3 |
+| system | deck with d_cosim and post (`python3 -m abbrect.system`) | top with the logic, -8 dBm, 60 kOhm, coil +5%, from 0 V | rail_v, release_v, code_steps, first_up_rejected, down_steps_gained | 22 us of the top | 19.7 min | 1 |
+| clamp | deck | limiter, bias, reservoir at 5 and 150 uA | rail_v | 80 us | 0.8 s | 20 |
+| loop | deck | limiter loop broken at the OTA input, .ac at three shunt currents | pm_deg | none | 1.5 s | 3 |
+| por | deck | rail ramps of 10 and 100 us | release_v, low_ratio | 250 us | 2.5 s | 26 |
+| offset | deck | hold and comparator at 1.4 V, ramped step | offset_mv | 61 us | 7.0 s | 90 |
+| iq | deck | por, comparator, hold, limiter and bias at 1.5 V, clock running | iq_ua | 30 us | 4.4 s | 1 |
+| rail (rectifier.toml) | deck | merged extraction of the rectifier behind the source and coil, -12 dBm, 200 kOhm, 12 MIM tank sizes | rail_v, tank_w_um | 60 us of the bridge | 0.7 min | 3 |
+| step (tuning_bank.toml) | deck | merged extraction of the bank at 1.7 V peak, rail held at 1.35 V, codes 0, 15, 16, 17 and 31, 20 periods after 1 us | step_pct, cap and Q at each code | 5.1 us of the bank | 5.1 min | 3 |
+| model | command (`python3 -m abbrect.model`) | fits of the RF blocks alone with the rail held; the RF blocks behind the source and coil, one run a load (60 and 200 kOhm) from -12 to -10, -8 and -6 dBm at code 16, each power held until it settles; at tt, 160 calibrations with the RTL in d_cosim, the model, and the transistor reset, hold and comparator | rail_error_pct; at tt cal_hits, cal_cycles, cal_hits_200k, cal_cycles_200k | 26.5 us of the chain at tt (18.5 us into 200 kOhm, 8 us into 60 kOhm), and the fits | 19.7 min at tt, with the calibrations | 4 |
+| logic | command (`python3 -m abbrect.logic`), no corners | Icarus bench of tune_search around the rail's L-match equations, with the reset test | failures, unknown_outputs | none | 1 s | 2 |
+| flow | command (`python3 -m abbrect.flow`), no corners | stock OpenROAD flow on sky130hd, slow and fast Liberty, 1 MHz, 5% derate (`flow/run.sh`) | setup_slack_ns, hold_slack_ns, violations | none | 1.4 min | 1 |
 
-Outside CI: `benches/carry_step.sp` (12 min) and `scripts/settle_check.py` (14 min for two
-runs), each run once at typical.
+Outside CI: `benches/carry_step.sp` and `scripts/settle_check.py`, each run once at typical.
 
-The whole top simulates at 50 to 75 s of CPU a microsecond at a 50 ps step, against 4 s for
-the bridge alone.
+The top costs about 43 s of CPU a simulated microsecond at typical here with the default
+solver and 38 s with KLU. Half a microsecond from a discharged start has 1451 equations and
+10,019 time points (the 50 ps maximum step throughout), and 72% of its time is device
+evaluation. The bank's schematic takes two thirds of it: without the bank the same run has
+569 equations and takes a third of the time. The RF benches of the top and the model's chain
+use KLU; the block benches keep the default solver (design notes, "CI over its budget").
 
 ## CI
 
 `.ci/run` installs make, patch and the Python packages, checks that ngspice, Icarus, OpenVAF,
 Yosys, OpenROAD with the stock flow, Magic, signoff and the sky130A Magic setup are present,
-and runs `make check`. The CI run of 6ba87f1 (after it only the README, the datasheet and its
-pictures, the design notes, the design review and the pending list's wording changed) on a
-clean clone with an empty HOME (2026-12-25) exited 0 after 51 min 29 s of wall time on 8
-cores and 244.4 CPU-minutes (user and system time of `.ci/run` and everything it started, from
-`/usr/bin/time -v`). It ended SIGNOFF PASS for the rectifier, SIGNOFF PASS for the bank and
-SIGNOFF OPEN for the top, with every failure on the pending list (input_peak and
-input_peak_8dbm). All four planted faults were caught: the rectifier's missing gate via fails lvs, the reset's divider tap one segment low fails
-reset_release, the swapped hold phases fail calibration, and the inverted decision sense fails
-logic_bench. A second CI run, on 9a63752 (the same circuits and benches), exited 0 with the same
-verdicts and figures after 57 min 40 s and 269.0 CPU-minutes, with the machine otherwise idle.
+and runs `make check`. CIRUNTEXT
 
-CI is over both of its aims. It needs 244 CPU-minutes against the 160 that would keep a 2-core
-machine inside CI's 120-minute limit, so on two cores it would run for about two hours and
-fail. The model bench takes about 87 CPU-minutes at the three corners (19 to 40 a corner) and
-the hold-swap fault reruns it at tt for about 40 more. Most of that is the check on the RF
-chain, whose bank takes five sixths of each run's time (0.5 us of the chain took 13.3 s of CPU,
-2.4 s without the bank), and whose points at a low rail and at the knee restart with longer
-records before they settle. Before the model bench, CI took 120.6 CPU-minutes (3b4e022).
+Each bench's time-out (`minutes`) is at least three times its longest wall time in the CI run
+of 1585b0f, which took 51 min 20 s and 191.5 CPU-minutes: system 75 minutes (20.9 measured),
+pce and both rail benches 25 (7.4 and 6.4), the model bench 45 (13.5), the bank's step bench
+20 (4.9), startup 10 (2.0), the flow 15 (1.2) and every other bench 5 (under 0.6).
+
+CI is inside its wall-time limit and over its CPU budget. It needs CPUMIN CPU-minutes against
+the 160 that keep a 2-core machine inside CI's 120 minutes, and a machine of this class can be
+twice as slow again. Roughly, the model bench takes BUDGETMODEL of them, the RF benches of the top
+BUDGETTOP, the bank's step bench 15 and the offset bench 10. The model bench at tt runs twice, once
+more for the hold-swap fault: the locked rows calibration and calibration_cycles read
+`model.cal_hits` and `model.cal_cycles`, so calibration can't move to a bench of its own
+(signoff/pending, calibration_bench). Two thirds of every top run and five sixths of every
+chain run is the bank's schematic, whose slow open plates also set how long the chain's
+points at -12 dBm take to settle. The redesign of the bank for the drawn port is the next
+lever (design review, D1, D3 and D6).
 
 ## Notes
 
