@@ -124,8 +124,8 @@ def search(visit):
     return results
 
 
-def climb(folder, start_v):
-    """The search on one transient run that is held at each code in turn."""
+def start(folder, start_v):
+    """The pce run loaded at code 16, with the rail set to start_v."""
     limit_us = FIRST_US + (SEARCH_CODES - 1) * NEXT_US + SEARCH_CODES * CHUNKS * CHUNK_US
     deck = folder / "pce.sp"
     deck.write_text(DECK.format(
@@ -134,6 +134,17 @@ def climb(folder, start_v):
         start_v=start_v, limit_us=limit_us))
     session = Session(folder / "pce.log")
     session.load(deck)
+    return session
+
+
+def hold(session, start_s, first_s):
+    """The settled result and record of the code set at start_s."""
+    return settle(session, start_s, first_s, CHUNK_US * 1e-6, CHUNKS, TRACES, judge)
+
+
+def climb(folder, start_v):
+    """The search on one transient run that is held at each code in turn."""
+    session = start(folder, start_v)
     peaks = {}
     held = {}
 
@@ -143,7 +154,7 @@ def climb(folder, start_v):
         else:
             start_s, first_s = session.vector("time")[-1], NEXT_US * 1e-6
             set_code(session, code)
-        result, traces = settle(session, start_s, first_s, CHUNK_US * 1e-6, CHUNKS, TRACES, judge)
+        result, traces = hold(session, start_s, first_s)
         peaks[code] = input_peak(traces)
         held[code] = (start_s, traces["time"][-1])
         return result

@@ -662,7 +662,8 @@ rectifier, unless a corner is named):
   at 0 V and carries about 0.8 pF on a 100 nA OTA, so the rail surged to 2.04 V and took about
   10 us to come back to 1.818 V. A point that the model puts within 20 mV of the knee now
   starts with a 12 us record, and every restart from the fitted final value gets three times
-  the record before it.
+  the record before it. (The check now sweeps the power on one run a load and holds each
+  power until it settles, see "CI over its budget". At the knee that takes 6 to 8.5 us.)
 - The calibration runs stopped on a time step too small at a code change (trapezoidal
   integration, 20 ns maximum step). They run with Gear integration.
 - At -12 dBm into 200 kOhm a coil 5% low leaves the model's rail at code 16 at 0.99 V, under the

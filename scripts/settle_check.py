@@ -1,7 +1,8 @@
 """Settle check of the pce measurement (design review R4), run by hand outside CI.
 
 PCE at code 16 is measured twice, from a rail started 5% above and 5% below the given final
-rail, with the same settling test and restarts as the pce bench. The two must agree within 1%.
+rail, each held until the settling test of the pce bench accepts it. The two must agree
+within 1%.
 
     PYTHONPATH=. SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=build/settle \
         python3 scripts/settle_check.py --final-v 1.55
@@ -10,9 +11,20 @@ rail, with the same settling test and restarts as the pce bench. The two must ag
 import argparse
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
+from multiprocessing import get_context
 from pathlib import Path
 
 from abbrect import pce
+
+
+def mid_code(folder, start_v):
+    session = pce.start(folder, start_v)
+    try:
+        result, _ = pce.hold(session, 0.0, pce.FIRST_US * 1e-6)
+    finally:
+        session.close()
+    return result
 
 
 def main(argv=None):
@@ -24,7 +36,9 @@ def main(argv=None):
     for label, scale in (("high", 1.05), ("low", 0.95)):
         sub = folder / label
         sub.mkdir(parents=True, exist_ok=True)
-        result = pce.run_code(sub, pce.MID_CODE, scale * args.final_v)
+        # ngspice keeps one circuit a process
+        with ProcessPoolExecutor(max_workers=1, mp_context=get_context("spawn")) as pool:
+            result = pool.submit(mid_code, sub, scale * args.final_v).result()
         results[label] = result
         print(f"start {label} ({scale * args.final_v:.4f} V): rail {result.rail_v:.4f} V, "
               f"pce {result.pce_pct:.3f}%, settle gap {100 * result.settle_gap:.2f}%")

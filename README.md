@@ -95,11 +95,14 @@ no dip at that carry step.
 ![Power-up and search at typical](doc/system_tt.png)
 
 Checks made once outside CI at typical (extracted rectifier, bank schematic, the netlist of
-the pce run). The settle check and the carry step ran on 3b4e022, before the fixed tank's
-trim, and the code sweep after it:
+the pce run). The carry step ran on 3b4e022, before the fixed tank's trim, the code sweep
+after it, and the settle check on the pce of this tree, with the netlist of the CI run of
+4e94a14:
 
-- Settle check (design review R4): pce at code 16 started 5% above and 5% below the final rail
-  read 24.697% and 24.696%, a spread of 0.002% against 1% (`scripts/settle_check.py`).
+- Settle check (design review R4): pce at code 16 started 5% above and 5% below its final rail
+  (1.5367 V) and held until the settling test accepted it read 24.833% and 24.832%, a spread
+  of 0.006% against 1% (`scripts/settle_check.py`). On 3b4e022, with separate runs that
+  restarted from the fitted rail, it read 24.697% and 24.696%.
 - Code sweep at -12 dBm into 200 kOhm, nominal coil (the coil check, `benches/rail_low.sp`
   with the code changed, after the fixed tank's trim to 6.75 um): the rail reads 1.369, 1.372
   and 1.345 V at codes 15, 16 and 17, so code 16 is best by 3.0 mV (design notes, "Coil check
