@@ -715,8 +715,15 @@ Two things were tried and left out:
 
 Calibration stays in the model bench. The locked rows calibration and calibration_cycles read
 ``model.cal_hits`` and ``model.cal_cycles``, so a bench of its own can't feed them. The
-hold-swap fault therefore still reruns the whole model bench at typical, about 25
+hold-swap fault therefore still reruns the whole model bench at typical, about 20
 CPU-minutes, of which the 160 calibrations take about 5.
+
+The CI run of 4e94a14 took 175.1 CPU-minutes and 46 min 18 s, against 244.4 CPU-minutes
+before, and is still over the 160 CPU-minutes of its budget. The model bench takes about 70
+of them and the RF benches of the top about 77. What is left is set by the bank's schematic,
+which carries two thirds of every top run and five sixths of every chain run, and by its open
+plates, which hold the chain's first point at -12 dBm into 200 kOhm for 6.5 us at typical.
+Neither can change without changing the bank.
 
 KLU was first set for every bench of the top, and the CI run of 1585b0f failed on it. At tt
 the loop bench's operating point fell back to gmin stepping, which overflowed in the kit's
