@@ -24,6 +24,7 @@ vn rf_n 0 sin(0 -0.85 {carrier})
 
 xdut rf_p rf_n vrail 0 vref rst_n b4 b3 b2 b1 b0 tuning_bank
 
+.option klu
 .control
 let omega = 2 * pi * carrier
 * the tank that resonates with the nominal coil at the carrier

@@ -704,7 +704,9 @@ These changes went in, none of them to a circuit or a settling rule:
 - The RF benches of the top and the model's chain use KLU. Six runs of half a microsecond of
   the top, three with each solver at once, took 19.0 to 19.8 s with KLU and 20.9 to 22.8 s
   without. startup read the same 2.2746 us with both, and pce, rail_low and rail_high read
-  the figures of the runs without it.
+  the figures of the runs without it. The bank's step bench took 275 s with KLU and 312 s
+  without, with the same figures, and uses it too. The rectifier's own bench gained nothing
+  (20.6 s against 20.0 s) and keeps the default solver.
 
 Two things were tried and left out:
 
