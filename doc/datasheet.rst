@@ -98,7 +98,7 @@ Operating conditions
 Characteristics
 ---------------
 
-Every figure is from the CI run of 4e94a14 (``signoff run`` on a clean clone, 2026-12-25) at
+Every figure is from the CI run of 28da69a (``signoff run`` on a clean clone, 2026-12-25) at
 the three corners that CI runs: tt (typical, 27 C), ss_cold (slow transistors, high resistance
 and capacitance, 0 C) and ff_hot (fast transistors, low resistance and capacitance, 70 C).
 Blocks on a fixed supply see 1.5, 1.3 and 1.95 V there; the RF rows make their own rail. The

@@ -720,7 +720,7 @@ Calibration stays in the model bench. The locked rows calibration and calibratio
 hold-swap fault therefore still reruns the whole model bench at typical, about 20
 CPU-minutes, of which the 160 calibrations take about 5.
 
-The CI run of 4e94a14 took 175.1 CPU-minutes and 46 min 18 s, against 244.4 CPU-minutes
+The CI run of 28da69a took 173.8 CPU-minutes and 45 min 11 s, against 244.4 CPU-minutes
 before, and is still over the 160 CPU-minutes of its budget. The model bench takes about 70
 of them and the RF benches of the top about 77. What is left is set by the bank's schematic,
 which carries two thirds of every top run and five sixths of every chain run, and by its open

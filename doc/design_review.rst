@@ -274,7 +274,7 @@ capacitance corner, and D1, D3 and D5 with the drawn port.
        run a load, each point held until the settling test accepts it. The drawn blocks are
        simulated from Magic's extraction with parallel devices merged, the RF benches use KLU,
        and every time-out is at least three times the bench's wall time in CI. CI still needs
-       175.1 CPU-minutes against 160 (CI run of 4e94a14, against 244.4 before). Calibration can't leave the model bench while the
+       173.8 CPU-minutes against 160 (CI run of 28da69a, against 244.4 before). Calibration can't leave the model bench while the
        locked rows read ``model.cal_hits``, so the hold-swap fault reruns the whole model
        bench, and the bank's schematic takes two thirds of every top run.
      - CI's CPU-minutes from ``/usr/bin/time -v`` and each bench's CPU in the README;

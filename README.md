@@ -33,7 +33,7 @@ run, and the two groups of columns differ in what is drawn:
   rectifier's layout key taken out, run once outside CI; for the block rows they are the CI run, whose blocks are
   schematics. bank_step's schematic figures are the bank's own bench on its schematic, run
   before the bench took its tank from the coil, with its steps in fF taken over the 110.1 fF tank.
-- "CI": `signoff run` in the CI run of 4e94a14 on a clean clone (2026-12-25, section CI
+- "CI": `signoff run` in the CI run of 28da69a on a clean clone (2026-12-25, section CI
   below). The top runs on the extracted rectifier and the bank's schematic; rectifier_rail
   and bank_step run on each block's own extraction, with parallel devices merged. "-" marks
   a row with no drawn block.
@@ -269,16 +269,16 @@ use KLU; the block benches keep the default solver (design notes, "CI over its b
 
 `.ci/run` installs make, patch and the Python packages, checks that ngspice, Icarus, OpenVAF,
 Yosys, OpenROAD with the stock flow, Magic, signoff and the sky130A Magic setup are present,
-and runs `make check`. The CI run of 4e94a14 on a clean clone with an empty HOME (2026-12-25;
-after it only the pce run's start and code hold were split into functions for the settle
-check, and the documents and pending list changed) exited 0 after 46 min 18 s of wall time on
-8 cores and 175.1 CPU-minutes (user and system time of `.ci/run` and everything it started,
-from `/usr/bin/time -v`). It ended SIGNOFF PASS for the rectifier, SIGNOFF PASS for the bank
-and SIGNOFF OPEN for the top, with every failure on the pending list (input_peak and
+and runs `make check`. The CI run of 28da69a on a clean clone with an empty HOME (2026-12-25;
+after it only the documents changed) exited 0 after 45 min 11 s of wall time on 8 cores and
+173.8 CPU-minutes (user and system time of `.ci/run` and everything it started, from
+`/usr/bin/time -v`). It ended SIGNOFF PASS for the rectifier, SIGNOFF PASS for the bank and
+SIGNOFF OPEN for the top, with every failure on the pending list (input_peak and
 input_peak_8dbm). All four planted faults were caught: the rectifier's missing gate via fails
 lvs, the reset's divider tap one segment low fails reset_release, the swapped hold phases
-fail calibration, and the inverted decision sense fails logic_bench. The pce bench of the
-final tree, run once at tt with `signoff sim`, read the same figures as the CI run.
+fail calibration, and the inverted decision sense fails logic_bench. Every figure equals that
+of the CI run of 4e94a14 (175.1 CPU-minutes, 46 min 18 s), which set KLU for the rectifier's
+and the bank's whole configurations rather than in the step deck.
 
 The CI run of 1585b0f, with KLU in every configuration, took 51 min 20 s and 191.5
 CPU-minutes and failed: limiter_stability was not measured (design notes, "CI over its
@@ -287,12 +287,12 @@ machine that made the earlier figures, whose bench times were close to this mach
 (rail_low 6 to 6.5 minutes there, 5.8 here with KLU).
 
 Each bench's time-out (`minutes`) is at least three times its longest wall time in the CI runs
-of 1585b0f and 4e94a14: system 75 minutes (20.9 and 18.0 measured), pce and both rail
-benches 25 (7.4 and 7.1), the model bench 45 (13.5 and 12.0), the bank's step bench 20 (4.9
-and 4.4), startup 10 (2.0 and 1.9), the flow 15 (1.2) and every other bench 5 (under 0.6).
+of 1585b0f, 4e94a14 and 28da69a, the longest of the three in parentheses: system 75 minutes
+(20.9), pce and both rail benches 25 (7.4), the model bench 45 (13.5), the bank's step bench
+20 (4.9), startup 10 (2.0), the flow 15 (1.2) and every other bench 5 (under 0.6).
 The longest single run is the system bench.
 
-CI is inside its wall-time limit and over its CPU budget. It needs 175.1 CPU-minutes against
+CI is inside its wall-time limit and over its CPU budget. It needs 173.8 CPU-minutes against
 the 160 that keep a 2-core machine inside CI's 120 minutes, and a machine of this class can be
 twice as slow again. From the wall times of that run, the model bench takes about 70 of them (20 at tt, 14 to
 18 at the other corners and 20 more for the fault), the RF benches of the top about 77, the
