@@ -9,7 +9,7 @@ SEARCH_RTL = rtl/tune_search.sv
 COSIM_TOP = rtl/tune_search_cosim.sv
 LOGIC_BENCH = tests/logic/tune_search_tb.sv
 
-.PHONY: all logic model layout clean
+.PHONY: all logic model layout plates clean
 
 all: logic model layout
 
@@ -36,12 +36,13 @@ $(BUILD)/abbrect_rail.osdi: model/abbrect_rail.va | $(BUILD)
 # project builds into its own tree. layout/extract.tcl then extracts each GDS flat, with
 # signoff's settings, into extract/CELL.spice, and scripts/merge_extraction.py writes
 # CELL.merged.spice from it: the same netlist with its parallel devices merged, which the
-# configurations simulate (their extracted key). Magic exits cleanly after a failed script, so
+# block configurations simulate (their extracted key). CELL.scaled.spice has its capacitors
+# scaled by the kit's field-oxide corner parameter, for the top. Magic exits cleanly after a failed script, so
 # the GDS and the extraction are checked for.
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS = rectifier tuning_bank
 
-layout: | $(BUILD)
+layout: plates | $(BUILD)
 	@for cell in $(LAYOUT_CELLS); do \
 	  rm -rf $(BUILD)/layout/$$cell; \
 	  mkdir -p $(BUILD)/layout/$$cell/extract; \
@@ -51,7 +52,32 @@ layout: | $(BUILD)
 	  (cd $(BUILD)/layout/$$cell/extract && CELL=$$cell $(MAGIC) ../../../../layout/extract.tcl </dev/null >magic.log 2>&1); \
 	  test -s $(BUILD)/layout/$$cell/extract/$$cell.spice || { echo "error: no extraction of $$cell"; tail $(BUILD)/layout/$$cell/extract/magic.log; exit 1; }; \
 	  python3 scripts/merge_extraction.py $(BUILD)/layout/$$cell/extract/$$cell.spice circuit/$$cell.spice \
-	    $(BUILD)/layout/$$cell/$$cell.merged.spice || exit 1; \
+	    $(BUILD)/layout/$$cell/$$cell.merged.spice $(BUILD)/layout/$$cell/$$cell.scaled.spice || exit 1; \
+	done
+
+# MIM PLATES
+# The kit's MIM model has no capacitance to the substrate, so a lone MIM of each size that the
+# schematic-simulated cells use is drawn and extracted as above, and scripts/add_plates.py
+# writes each of those cells to plates/CELL.spice with the plates' capacitance to vss added.
+MIM_SIZES = 15 6
+PLATE_CELLS = tank_capacitor tuning_bank
+MIM_EXTRACTIONS = $(foreach size,$(MIM_SIZES),$(BUILD)/layout/mim_$(size)x$(size)/extract/mim_$(size)x$(size).spice)
+
+plates: | $(BUILD)
+	@for size in $(MIM_SIZES); do \
+	  cell=mim_$${size}x$$size; \
+	  rm -rf $(BUILD)/layout/$$cell; \
+	  mkdir -p $(BUILD)/layout/$$cell/extract; \
+	  (cd $(BUILD)/layout/$$cell && W=$$size L=$$size $(MAGIC) ../../../layout/mim_plate.tcl </dev/null >magic.log 2>&1); \
+	  grep "DRC errors" $(BUILD)/layout/$$cell/magic.log; \
+	  test -s $(BUILD)/layout/$$cell/$$cell.gds || { echo "error: no GDS for $$cell"; tail $(BUILD)/layout/$$cell/magic.log; exit 1; }; \
+	  (cd $(BUILD)/layout/$$cell/extract && CELL=$$cell $(MAGIC) ../../../../layout/extract.tcl </dev/null >magic.log 2>&1); \
+	  test -s $(BUILD)/layout/$$cell/extract/$$cell.spice || { echo "error: no extraction of $$cell"; tail $(BUILD)/layout/$$cell/extract/magic.log; exit 1; }; \
+	done
+	@rm -rf $(BUILD)/plates
+	@mkdir -p $(BUILD)/plates
+	@for cell in $(PLATE_CELLS); do \
+	  python3 scripts/add_plates.py circuit/$$cell.spice $(BUILD)/plates/$$cell.spice $(MIM_EXTRACTIONS) || exit 1; \
 	done
 
 $(BUILD):
@@ -70,12 +96,16 @@ check: test signoff
 test: logic model
 	python3 -m pytest -q tests
 
+# Four runs at a time: each ngspice run's CPU time grows with the runs that share the machine
+# (rail_low at tt took 297 s beside two others and 840 s beside eight), and CI's budget is CPU.
+SIGNOFF_JOBS ?= 4
+
 signoff: logic model layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/rectifier.toml
-	signoff run signoff/tuning_bank.toml
-	signoff run signoff/abbrect.toml
+	signoff run signoff/rectifier.toml -j $(SIGNOFF_JOBS)
+	signoff run signoff/tuning_bank.toml -j $(SIGNOFF_JOBS)
+	signoff run signoff/abbrect.toml -j $(SIGNOFF_JOBS)
 
 # WHOLE CIRCUIT AT TYPICAL
 system-plot: logic

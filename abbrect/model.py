@@ -235,7 +235,7 @@ def fit_port(folder):
         "ibias vrail ibias 100n\nvref_source vref_in 0 0.6\nrref vref_in vref 10k\n"
         "xbias vrail 0 ibias nbias bias\nxtank rf_p rf_n vref 0 tank_capacitor\n"
         "xlimiter vrail 0 vref nbias rf_p rf_n limiter\n"
-        "cwire_rf_p rf_p 0 5f\ncwire_rf_n rf_n 0 5f",
+        "cwire_rf_p rf_p 0 {5e-15*sw_fox_cap}\ncwire_rf_n rf_n 0 {5e-15*sw_fox_cap}",
         [("rail", (PORT_RAIL,))], "port $&real_y $&cap", settle_periods=100,
         amplitude=PORT_AMPLITUDE, rail=PORT_RAIL, middle="vmiddle middle 0 {rail / 2}")
     output = run_ngspice(folder, "fit_port", deck)
@@ -366,8 +366,8 @@ xtank rf_p rf_n vref 0 tank_capacitor
 xlimiter vrail 0 vref nbias rf_p rf_n limiter
 xbias vrail 0 ibias nbias bias
 xreservoir vrail 0 reservoir
-cwire_rf_p rf_p 0 5f
-cwire_rf_n rf_n 0 5f
+cwire_rf_p rf_p 0 {{5e-15*sw_fox_cap}}
+cwire_rf_n rf_n 0 {{5e-15*sw_fox_cap}}
 rload vrail 0 {load:g}
 .ic v(vrail)={start_v:.4f}
 
@@ -543,7 +543,8 @@ def calibrate(folder, params, point):
 
 
 def write_curves(folder, params, predicted, measured):
-    """Model and transistor points for the datasheet's plots."""
+    """Model and transistor points for the datasheet's plots, and the model's best code at
+    the calibration point with the nominal coil."""
     with open(folder / "check.csv", "w") as table:
         table.write("dbm,load_ohm,model_v,transistor_v\n")
         for (dbm, load) in sorted(predicted):
@@ -561,6 +562,9 @@ def write_curves(folder, params, predicted, measured):
             rails = model_sweep(folder / "curves", params, dbm, load, detune, codes=range(32), name="code")
             for code, rail in rails.items():
                 table.write(f"{detune:g},{code},{rail:.5f}\n")
+            if detune == 0:
+                best = max(rails, key=rails.get)
+    return best
 
 
 def main():
@@ -581,7 +585,8 @@ def main():
                   f"transistors {measured[point]:.4f} V, {error:.2f}%, "
                   f"held {start_s * 1e6:.2f} to {end_s * 1e6:.2f} us")
         print(f"rail_error_pct = {max(errors):.3f}")
-        write_curves(folder, params, predicted, measured)
+        # against pce.best_code, the transistors' best code at the same point
+        print(f"best_code = {write_curves(folder, params, predicted, measured)}")
         if corner == "tt":
             for point in CALIBRATION_POINTS:
                 hits, cycles = calibrate(folder, params, point)

@@ -22,7 +22,7 @@ xpor vrail_por 0 vref nbias rst_n por
 xdrivers rst_n vrail 0 driver_inputs
 xlogic_n 0 rst_n 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlogic_p vrail rst_n vrail vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cwire rst_n 0 4f
+cwire rst_n 0 {4e-15*sw_fox_cap}
 
 * The gates of the five NAND inputs that rst_n drives in the bank. With rst_n low each PMOS
 * is on and its channel sits at the rail, and each NMOS is off.

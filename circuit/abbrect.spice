@@ -23,12 +23,13 @@ xclk_n2 clk clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xclk_p2 clk clk_n vrail vrail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ESTIMATED WIRE LOADS
-* RF routing to the pads side of the core, then short local nets
-cwire_rf_p rf_p vss 5f
-cwire_rf_n rf_n vss 5f
-cwire_hold_a hold_a vss 1f
-cwire_hold_b hold_b vss 1f
-cwire_rst_n rst_n vss 4f
-cwire_cmp cmp vss 2f
-cwire_clk clk vss 2f
+* RF routing to the pads side of the core, then short local nets. Wiring capacitance moves
+* with the kit's field-oxide corner parameter.
+cwire_rf_p rf_p vss {5e-15*sw_fox_cap}
+cwire_rf_n rf_n vss {5e-15*sw_fox_cap}
+cwire_hold_a hold_a vss {1e-15*sw_fox_cap}
+cwire_hold_b hold_b vss {1e-15*sw_fox_cap}
+cwire_rst_n rst_n vss {4e-15*sw_fox_cap}
+cwire_cmp cmp vss {2e-15*sw_fox_cap}
+cwire_clk clk vss {2e-15*sw_fox_cap}
 .ends

@@ -95,17 +95,97 @@ Operating conditions
    * - Clock
      - 1 MHz
 
+Absolute maximum ratings
+------------------------
+
+The port is characterised up to -6 dBm of available power. The table gives the highest
+voltage across each group of devices at -6 dBm into 200 kOhm at code 16, over the whole 8 us
+run from a discharged rail, surge included (rail_high bench, signoff run of this tree, extracted
+rectifier, schematic bank and fixed tank with their MIM plates). The clamps' figures are the
+node's peak less the 0.6 V reference on their gate and drain. The 1.8 V devices are held to
+1.95 V by the project's rows. The open bank plates still rise at the end of the run, so their
+figure is a lower bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Devices
+     - Across
+     - Rating
+     - tt
+     - ss_cold
+     - ff_hot
+   * - rf_p, rf_n
+     - bridge, 1.8 V
+     - gate to drain
+     - 1.95 V
+     - 2.331 V
+     - 2.304 V
+     - 2.340 V
+   * - vrail
+     - every block on the rail, 1.8 V
+     - rail to vss
+     - 1.95 V
+     - 1.816 V
+     - 1.812 V
+     - 1.800 V
+   * - bank bus
+     - unit gates, 3.3 V native
+     - bus to plate
+     - 3.3 V
+     - 2.222 V
+     - 2.134 V
+     - 2.313 V
+   * - bank bus
+     - bus clamp, 1.8 V low-VT
+     - bus to reference
+     - 1.95 V
+     - 1.629 V
+     - 1.542 V
+     - 1.720 V
+   * - bank plates
+     - switches, ties and clamps, 1.8 V
+     - plate to vss
+     - 1.95 V
+     - 1.838 V
+     - 1.590 V
+     - 2.081 V
+   * - fixed tank gate node
+     - gate, 3.3 V native
+     - node to vss
+     - 3.3 V
+     - 2.090 V
+     - 2.024 V
+     - 2.161 V
+   * - fixed tank gate node
+     - clamp, 1.8 V low-VT
+     - node to reference
+     - 1.95 V
+     - 1.490 V
+     - 1.424 V
+     - 1.561 V
+
+Two groups are over their rating. The bridge sees more than 1.95 V at every corner
+(input_peak, pending), and the open plates pass it at ff_hot on the drains of the switches and
+ties, which waits on the bank's redesign with a defined plate level.
+
 Characteristics
 ---------------
 
-Every figure is from the CI run of 28da69a (``signoff run`` on a clean clone, 2026-12-25) at
+Every figure is from the signoff run of this tree (``signoff run`` on a clean clone, 2026-12-25) at
 the three corners that CI runs: tt (typical, 27 C), ss_cold (slow transistors, high resistance
 and capacitance, 0 C) and ff_hot (fast transistors, low resistance and capacitance, 70 C).
 Blocks on a fixed supply see 1.5, 1.3 and 1.95 V there; the RF rows make their own rail. The
 source column says what was simulated:
 
-- extracted: the top with the rectifier from its extracted layout, every other block from its
-  schematic (the drawn bank is not in the top yet, see the README);
+- extracted rectifier, schematic bank: the top with the rectifier from its extracted layout,
+  and the bank and the fixed tank from their schematics with each MIM's plate capacitance to
+  the substrate from a one-device extraction. Every wiring and plate capacitance follows the
+  kit's capacitance corner (x 1.19 at ss_cold, x 0.81 at ff_hot). The drawn bank is not in the
+  top yet (see the README);
+- extracted rectifier or extracted bank: the block's own bench on its extraction, with Magic's
+  values at every corner;
 - schematic: the block's schematic alone;
 - model: the rail model, fitted at that corner by the model bench.
 
@@ -120,70 +200,70 @@ source column says what was simulated:
      - Source
    * - PCE at -8 dBm into 60 kOhm, best code
      - at least 20%
-     - 24.98%
-     - 25.73%
-     - 23.69%
-     - extracted
+     - 25.12%
+     - 26.11%
+     - 23.57%
+     - extracted rectifier, schematic bank
    * - PCE at typical (stretch)
      - at least 30%
-     - 24.98% (not met)
+     - 25.12% (not met)
      -
      -
-     - extracted
+     - extracted rectifier, schematic bank
    * - Rail at -8 dBm into 60 kOhm, code 16
      - at least 1.3 V
-     - 1.537 V
-     - 1.552 V
-     - 1.501 V
-     - extracted
+     - 1.544 V
+     - 1.453 V
+     - 1.407 V
+     - extracted rectifier, schematic bank
    * - Best code at -8 dBm into 60 kOhm (project)
      - 14 to 18
      - 15
-     - 15
-     - 16
-     - extracted
+     - 12
+     - 19
+     - extracted rectifier, schematic bank, not met at ss_cold and ff_hot
    * - Peak input at -8 dBm, best code (project)
      - at most 1.95 V
-     - 2.096 V
-     - 2.122 V
-     - 2.062 V
-     - extracted, not met
+     - 2.101 V
+     - 2.135 V
+     - 2.057 V
+     - extracted rectifier, schematic bank, not met
    * - Rail at -12 dBm into 200 kOhm, code 16
      - at least 1.3 V
-     - 1.372 V
-     - 1.392 V
-     - 1.333 V
-     - extracted
+     - 1.379 V
+     - 1.237 V
+     - not settled (1.198 V at 8 us)
+     - extracted rectifier, schematic bank, not met at ss_cold and ff_hot
    * - Mid-code resonance with the nominal coil (project)
      - 891 to 909 MHz
-     - 902.3 MHz
-     - 899.9 MHz
-     - 908.1 MHz
-     - extracted
+     - 903.3 MHz
+     - 880.6 MHz
+     - not measured
+     - extracted rectifier, schematic bank, not met at ss_cold and ff_hot
    * - Rail at -6 dBm into 200 kOhm
      - 1.75 to 1.95 V
-     - 1.814 V
-     - 1.816 V
-     - 1.805 V
-     - extracted
+     - 1.815 V
+     - 1.810 V
+     - 1.799 V
+     - extracted rectifier, schematic bank
    * - Peak rail after carrier on at -6 dBm (project)
      - at most 1.95 V
-     - 1.815 V
-     - 1.817 V
-     - 1.806 V
-     - extracted
+     - 1.816 V
+     - 1.812 V
+     - 1.800 V
+     - extracted rectifier, schematic bank
    * - Peak input at -6 dBm (project)
      - at most 1.95 V
-     - 2.330 V
-     - 2.315 V
-     - 2.352 V
-     - extracted, not met
+     - 2.331 V
+     - 2.304 V
+     - 2.340 V
+     - extracted rectifier, schematic bank, not met
    * - Start-up to reset release at -12 dBm
      - at most 20 us
-     - 2.27 us
-     - 2.85 us
-     - 2.26 us
-     - extracted
+     - 2.25 us
+     - 4.46 us
+     - 2.53 us
+     - extracted rectifier, schematic bank
    * - Reset release, 10 and 100 us ramps
      - 1.05 to 1.25 V
      - 1.135 to 1.157 V
@@ -228,28 +308,28 @@ source column says what was simulated:
      - schematic
    * - Rail with the logic at 22 us, coil +5%
      - at least 1.3 V
-     - 1.527 V
+     - 1.534 V
      -
      -
-     - extracted
+     - extracted rectifier, schematic bank
    * - Code changes made by the search
      - at least 2
      - 4
      -
      -
-     - extracted
+     - extracted rectifier, schematic bank
    * - First step up rejected (project)
      - 1
      - 1
      -
      -
-     - extracted
+     - extracted rectifier, schematic bank
    * - Down steps kept (project)
      - at least 2
      - 2
      -
      -
-     - extracted
+     - extracted rectifier, schematic bank
    * - Rectifier alone behind the coil, -12 dBm into 200 kOhm
      - at least 1.3 V
      - 1.436 V
@@ -264,10 +344,10 @@ source column says what was simulated:
      - extracted bank
    * - Model against transistors, -12 to -6 dBm, code 16
      - at most 5%
-     - 2.21%
-     - 2.80%
-     - 4.44%
-     - model and extracted
+     - 2.35%
+     - not measured
+     - 12.95%
+     - model and extracted rectifier, schematic bank; not met at ss_cold and ff_hot
    * - Calibration at -8 dBm into 60 kOhm, coil +-5%
      - at least 38 of 40
      - 40
@@ -323,10 +403,28 @@ source column says what was simulated:
      -
      - routed netlist
 
-input_peak and input_peak_8dbm are not met. The peak differential input is the rail plus the
-two conduction drops of the bridge, and no bridge sizing tried keeps it under 1.95 V while
-the rail still reaches 1.3 V at -12 dBm (design notes, "Input peak"). The bridge devices see
-that peak between gate and drain.
+Five rows of the top are not met:
+
+- input_peak and input_peak_8dbm. The peak differential input is the rail plus the two
+  conduction drops of the bridge, and no bridge sizing tried keeps it under 1.95 V while the
+  rail still reaches 1.3 V at -12 dBm (design notes, "Input peak"). The bridge devices see that
+  peak between gate and drain.
+- rail_low_power, tank_resonance and best_code at ss_cold and ff_hot. About 21 fF of the
+  106 fF port is MIM plate and wiring, which moves with the capacitance corner, so the port
+  moves by +5.0% at ss_cold and -5.0% at ff_hot, about 3.3 codes. At code 16 the port is then
+  off resonance. The search still finds the rail at ss_cold and ff_hot: at -12 dBm into
+  200 kOhm the rail reads 1.406 V at code 13 at ss_cold and 1.331 V at code 19 at ff_hot (rail_low
+  deck with the code changed, run once outside CI).
+- model_agreement at ss_cold and ff_hot, with the port off resonance (design notes,
+  "Parasitics that follow the corner").
+
+Start-up at -12 dBm into 200 kOhm begins at code 16, before the search runs. At typical the
+rail at code 16 reaches about 1.24 V with the coil 5% low or 5% high (1.248 V and 1.242 V
+after 8 us, not yet settled), above the 1.15 V release. With the coil 5% off in the same
+direction as the capacitance corner it stays under release: 0.92 V at ff_hot with the coil 5%
+low and 0.59 V at ss_cold with the coil 5% high, both still moving after 8 us (rail_low deck
+with the coil changed, each run once outside CI). The tag therefore starts at -12 dBm over a
+coil range of about 5% either way at typical, and less at the capacitance corners.
 
 Curves
 ------
@@ -335,15 +433,19 @@ The curves below are drawn by ``scripts/plot_datasheet.py`` from the model bench
 the same CI run.
 
 Rail and PCE against available power at code 16 with the nominal coil, into 60 kOhm (circles,
-solid) and 200 kOhm (squares, dashed). Lines are the model at each corner, markers the
+solid) and 200 kOhm (squares, dashed). Lines are the model at tt and ff_hot, markers the
 transistors of the RF blocks behind the source and coil (extracted rectifier, schematic bank).
+The model bench stopped at ss_cold before its tables, so that corner is left out. At ff_hot the
+model reads 7 to 13% under the transistors up to -8 dBm (model_agreement, pending).
 Above about -8 dBm into 200 kOhm the limiter holds the rail near 1.82 V.
 
 .. image:: rail_power.png
 
 Rail against code at -8 dBm into 60 kOhm at typical, on the model, with the coil at nominal
-and 5% off. The model puts the tank about 2.5 fF under the transistors', so its best code at
-the nominal coil is one to two codes above the transistors' (design notes, "Rail model").
+and 5% off. The model's best code lies above the transistors': at -8 dBm into 60 kOhm with the
+nominal coil it is 17 at tt and 20 at ff_hot, against the transistors' 15 and 19 (model.best_code
+and pce.best_code, signoff run of this tree; the model bench gave no figure at ss_cold). Calibration
+hits are counted against the model's own swept optimum, not the transistors' best code.
 
 .. image:: rail_code.png
 
@@ -353,8 +455,8 @@ the 40 offsets (6 mV sigma, fixed seeds) at each coil.
 .. image:: calibration.png
 
 Power-up with the search logic at typical, -8 dBm into 60 kOhm, coil 5% high (system bench,
-extracted rectifier). rst_n releases at 1.147 V and the search then rejects code 17 and climbs
-down.
+extracted rectifier, schematic bank, the signoff run of this tree). rst_n
+releases at 1.148 V and the search then rejects code 17 and climbs down to 13.
 
 .. image:: system_tt.png
 

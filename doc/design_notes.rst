@@ -745,3 +745,173 @@ The shared library brought two failures of its own:
 - The stop time went to ngspice with six digits. A stop could then fall just short of the time
   asked for, and the session refused the run ("the run ended at 1.2000e-05 s, before
   1.2000e-05 s"). The stop now has twelve digits.
+
+Parasitics that follow the corner
+---------------------------------
+
+The top now simulates a port whose passive parts follow the kit's capacitance corner:
+
+- the rectifier's merged extraction with every capacitor written as a multiple of
+  ``sw_fox_cap`` (``rectifier.scaled.spice``, written by ``scripts/merge_extraction.py``);
+- the estimated wire loads in ``circuit/abbrect.spice`` and the model's chain, in the same form;
+- the bank's and the fixed tank's schematics with each MIM's plate capacitance to the
+  substrate (``scripts/add_plates.py``, run by ``make layout``). The plates come from Magic's
+  extraction of one lone MIM of each size (``layout/mim_plate.tcl``) and are scaled the same
+  way. A 15 x 15 um MIM puts 1.54 fF from its top plate and 6.46 fF from its bottom plate on the
+  substrate, a 6 x 6 um one 0.59 and 2.07 fF.
+
+The kit sets ``sw_fox_cap`` to 1.19 at ss_cold (cap high) and 0.81 at ff_hot (cap low).
+signoff's ``extracted`` key can't read a capacitor written as an expression ("cannot read the
+value in 'C0 rf_n rf_p {1.79131e-15*sw_fox_cap}'") and takes no corner in its path, so the top
+takes the three netlists through the ``netlist`` key, as they are. The block configurations
+keep Magic's plain values, and ``scripts/scaled_block_rows.py`` runs their benches once on
+copies scaled to ss_cold and ff_hot (signoff/pending, ``scaled_extractions``).
+
+First run on the honest port
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the fixed tank as it was (four 6.75 um gates and a 17 x 17 um MIM a side), rail_low
+collapsed at every corner: 0.12 V at tt, 0.11 V at ss_cold and 0.84 V at ff_hot, all still
+falling at 8 us, with the port reading 130, 135 and 121 fF (signoff sim of rail_low at each
+corner, run once outside CI). The bank's bus MIMs carry most of the new capacitance: each bus
+gets 25.8 fF of bottom plate and each RF net 6.2 fF of top plate.
+
+We measured the whole port with the admittance harness of the bank's bench (rail held at
+1.35 V, 1.7 V peak across the port, code 16, fundamental current after 1 us): rectifier, bank,
+fixed tank, limiter with its bias, and the wire loads, on the old and the new netlists (run
+once outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port at code 16
+     - tt
+     - ss_cold
+     - ff_hot
+   * - plain values, no plates
+     - 105.8 fF, 18.2 uS
+     - 106.5 fF, 18.2 uS
+     - 105.0 fF, 17.5 uS
+   * - scaled, with plates, fixed tank as it was
+     - 124.0 fF, 18.1 uS
+     - 129.7 fF, 18.1 uS
+     - 118.2 fF, 17.4 uS
+   * - scaled, with plates, fixed tank re-trimmed
+     - 105.6 fF, 17.9 uS
+     - 110.9 fF, 17.9 uS
+     - 100.3 fF, 17.2 uS
+
+The plates and scaling add 18.2 fF at typical. The passive share of the port (wiring and
+plates) is now about 21 fF of 106 fF, so the port moves by +5.0% at ss_cold and -5.0% at
+ff_hot, against +0.7% and -0.8% before.
+
+Fixed tank re-trimmed
+~~~~~~~~~~~~~~~~~~~~~
+
+The fixed tank's four gates a side gave about 19 fF across the port and its two 17 x 17 um
+MIMs another 4.7 fF of plate, so the new 18.2 fF could only come out of it. Each side is now
+one native gate and a 6 x 6 um MIM, which still carries only about a sixth of the swing. On
+the harness the gate moved the port by 0.63 fF a micrometre (4.5, 5.5 and 6.5 um read 103.1,
+103.8 and 104.4 fF at typical), and 8.6 um brings it back to 105.6 fF. Its loss resistor was
+scaled to the narrower channel (21.7 Ohm), and the fixed tank's conductance fell from about
+0.9 uS to 0.07 uS.
+
+On the rail_low deck with the code changed (run once outside CI, tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Rail at -12 dBm into 200 kOhm
+     - Port resonance with the nominal coil
+   * - 15
+     - 1.3735 V
+     - 909.8 MHz
+   * - 16
+     - 1.3785 V
+     - 903.3 MHz
+   * - 17
+     - 1.3575 V
+     - 896.9 MHz
+
+So code 16 is the best code at typical again, by 5 mV over code 15, and the coil stays at
+284 nH. A smaller coil would have kept the fixed tank but put the tank at 130 fF, where one
+code is under 1.2% of it and bank_step fails at every corner.
+
+The corners on the honest port
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the re-trimmed fixed tank, the signoff run of this tree meets pce, rail_mid_code, rail_high_power,
+surge_peak, startup and the system rows, and misses rail_low_power, tank_resonance and
+best_code at ss_cold and ff_hot. At -12 dBm into 200 kOhm and code 16 the rail reads 1.237 V at
+ss_cold (880.6 MHz) and had not settled at ff_hot after 8 us (1.198 V over the last 50
+periods). The best code at -8 dBm into 60 kOhm is 12 at ss_cold and 19 at ff_hot. The port
+moves by 5.0% each way, about 3.3 codes, against 0.7 to 1.4% before, and code 16 falls off
+resonance. The rail at the right code is still there (rail_low deck with the code changed, run
+once outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Rail at -12 dBm into 200 kOhm
+     - Port resonance
+   * - ss_cold
+     - 13
+     - 1.406 V
+     - 901.0 MHz
+   * - ss_cold
+     - 14
+     - 1.372 V
+     - 893.9 MHz
+   * - ff_hot
+     - 19
+     - 1.331 V
+     - 905.0 MHz
+   * - ff_hot
+     - 20
+     - 1.313 V
+     - 897.5 MHz
+
+The two corners lie about 3.3 codes either side of typical, and code 16 loses about 170 mV
+against the best code at ss_cold and about 120 mV at ff_hot. No single tuning carries both over 1.3 V at code 16, and moving the
+typical tuning towards one corner takes the same from the other.
+
+-12 dBm margin
+~~~~~~~~~~~~~~
+
+One design attempt was made at the -12 dBm margin, on the port's conductance, and adopted. The
+re-trimmed fixed tank has one narrow gate behind a 6 x 6 um MIM a side, and its conductance
+fell from about 0.9 uS to 0.07 uS. At typical the rail at code 16 rose from 1.372 V to
+1.379 V, with the resonance moved by 1 MHz (903.3 against 902.3 MHz).
+
+The harness splits the rest of the port's 17.9 uS (ss_cold) and 17.2 uS (ff_hot). The bank
+takes 2.7 uS, the fixed tank 0.07 uS and the RF shunt under 0.03 uS. The rectifier and wiring
+take the remaining 15 uS, most of it the power that the bridge delivers to the held rail. By
+a rough estimate, with the bank's whole conductance gone the bridge's share of the port's power
+would rise by about 15% and the rail by about 7%, some 90 mV. That bounds what a conductance
+cut could give, against 60 to 100 mV missing at code 16 at ss_cold and ff_hot, and the bank's
+share is
+in its open units' junctions and switch channels, which its redesign takes up. The bridge's
+loss was not changed. It is drawn, and its sizes are set by the input peak (see "Input peak").
+The margin that rail_low_power needs at the capacitance corners has to come from a smaller
+passive share, mostly the bank's bus MIMs.
+
+Start-up range
+~~~~~~~~~~~~~~
+
+Start-up at -12 dBm into 200 kOhm runs at code 16. On the rail_low deck with the coil changed
+(each run once outside CI, none settled after 8 us), the rail at typical reads 1.248 V with
+the coil 5% low and 1.242 V with it 5% high, above the 1.15 V release. With the coil off in the
+same direction as the capacitance corner it stays under release: 0.92 V at ff_hot with the
+coil 5% low and 0.59 V at ss_cold with the coil 5% high.
+
+Block rows on scaled extractions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``scripts/scaled_block_rows.py`` ran the rectifier's and the bank's own benches once on their
+merged extractions scaled to ss_cold and ff_hot. rectifier_rail read 1.474 and 1.414 V, against
+1.474 and 1.408 V on Magic's values, and bank_step 1.326% and 1.699%, against 1.399% and
+1.676%. The scaled bus capacitance at ss_cold takes bank_step to within 0.03% of its lower
+limit.

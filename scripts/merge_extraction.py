@@ -1,6 +1,9 @@
 """Merge the parallel devices of Magic's flat extraction of one cell.
 
-    python3 scripts/merge_extraction.py MAGIC.spice SCHEMATIC.spice OUT.spice
+    python3 scripts/merge_extraction.py MAGIC.spice SCHEMATIC.spice OUT.spice [SCALED.spice]
+
+SCALED is the same netlist with every capacitor scaled by the kit's field-oxide corner
+parameter (sw_fox_cap), which Magic's single set of values leaves out.
 """
 
 import sys
@@ -125,23 +128,32 @@ def merge(path, name, ports):
     for kind, base, count in devices.values():
         out.append(base + (f" m={count}" if count > 1 else ""))
         counts[kind, "out"] += 1
-    for i, ((a, b), value) in enumerate(sorted(caps.items())):
-        out.append(f"C{i} {a} {b} {value * 1e15:.7g}f")
-    out.append(f".ends {name}")
     counts["capacitors", "out"] = len(caps)
-    return out, counts
+    return out, sorted(caps.items()), counts
+
+
+def write(target, header, lines, caps, scaled):
+    name = lines[0].split()[1]
+    for i, ((a, b), value) in enumerate(caps):
+        text = f"{{{value * 1e15:.7g}e-15*sw_fox_cap}}" if scaled else f"{value * 1e15:.7g}f"
+        lines = lines + [f"C{i} {a} {b} {text}"]
+    with open(target, "w") as out:
+        out.write("\n".join(header + lines + [f".ends {name}"]) + "\n")
 
 
 def main(argv):
-    if len(argv) != 3:
-        fail("usage: merge_extraction.py MAGIC.spice SCHEMATIC.spice OUT.spice")
-    magic, schematic, target = argv
+    if len(argv) not in (3, 4):
+        fail("usage: merge_extraction.py MAGIC.spice SCHEMATIC.spice OUT.spice [SCALED.spice]")
+    magic, schematic, target = argv[:3]
     name, ports = subckt_line(schematic)
-    lines, counts = merge(magic, name, ports)
-    header = [f"* {name}, Magic's extraction of the drawn layout with parallel devices merged",
-              f"* Written by scripts/merge_extraction.py from {magic}; do not edit."]
-    with open(target, "w") as out:
-        out.write("\n".join(header + lines) + "\n")
+    lines, caps, counts = merge(magic, name, ports)
+    source = f"* Written by scripts/merge_extraction.py from {magic}; do not edit."
+    write(target, [f"* {name}, Magic's extraction of the drawn layout with parallel devices merged",
+                   source], lines, caps, scaled=False)
+    if len(argv) == 4:
+        write(argv[3], [f"* {name}, Magic's extraction of the drawn layout with parallel devices merged",
+                        "* and every capacitor scaled by the kit's field-oxide corner parameter",
+                        source], lines, caps, scaled=True)
     for kind in ("MOS", "MIM", "other", "capacitors"):
         print(f"{name}: {kind} {counts[kind, 'in']} -> {counts[kind, 'out']}"
               + (f" ({counts[kind, 'dummies']} shorted dummies left out)"

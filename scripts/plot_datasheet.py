@@ -99,6 +99,12 @@ def main():
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args()
     folders = {corner: getattr(args, corner) for corner in CORNERS}
+
+    # a corner whose model bench stopped before its tables is left out of the power plot
+    for corner in CORNERS[1:]:
+        if not (folders[corner] / "model_power.csv").exists():
+            print(f"plot_datasheet: no model tables at {corner}, left out of rail_power.png")
+            del folders[corner]
     power_plot(folders, args.out / "rail_power.png")
     code_plot(folders["tt"], args.out / "rail_code.png")
     calibration_plot(folders["tt"], args.out / "calibration.png")

@@ -70,3 +70,27 @@ def test_a_missing_file_fails(tmp_path):
                              tmp_path / "cell.spice", tmp_path / "out.spice"],
                             capture_output=True, text=True)
     assert result.returncode != 0 and "can't read" in result.stderr
+
+
+def test_scaled_copy_follows_the_corner_parameter(tmp_path):
+    # capacitors only, so that ngspice needs no device models
+    (tmp_path / "magic.spice").write_text(".subckt flat_cell vss vdd b a\nC0 a vss 1.5f\n"
+                                          "C1 vss a 0.25f\n.ends\n")
+    (tmp_path / "cell.spice").write_text(SCHEMATIC)
+    result = subprocess.run([sys.executable, SCRIPT, tmp_path / "magic.spice", tmp_path / "cell.spice",
+                             tmp_path / "out.spice", tmp_path / "scaled.spice"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    plain = (tmp_path / "out.spice").read_text().splitlines()
+    scaled = (tmp_path / "scaled.spice").read_text().splitlines()
+    assert "C0 a vss 1.75f" in plain
+    assert "C0 a vss {1.75e-15*sw_fox_cap}" in scaled
+
+    # the capacitor of a corner with sw_fox_cap at 1.19
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"scaled capacitor\n.param sw_fox_cap = 1.19\n.include {tmp_path / 'scaled.spice'}\n"
+                    "x1 a 0 0 0 cell\nvin a 0 dc 0 ac 1\n.control\nac lin 1 1e6 1e6\n"
+                    "print imag(-i(vin)) / (2 * pi * 1e6)\n.endc\n.end\n")
+    output = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True).stdout
+    farads = float(output.split("=")[-1].split()[0])
+    assert farads == pytest.approx(1.75e-15 * 1.19, rel=1e-3)

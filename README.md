@@ -23,90 +23,94 @@ so the tag keeps its read range when the antenna is detuned.
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, every row at the
-three corners and the main curves. The model rows come from the Verilog-A rail model
-(`model/abbrect_rail.va`), fitted at each corner by the model bench. Each figure names its
-run, and the two groups of columns differ in what is drawn:
+The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, the absolute
+maximum ratings, every row at the three corners and the main curves. The model rows come from
+the Verilog-A rail model (`model/abbrect_rail.va`), fitted at each corner by the model bench.
+Every figure below is from `signoff run` in the signoff run of this tree on a clean clone (2026-12-25,
+section CI below). The "Netlist" column says what was simulated:
 
-- "Schematic": every block from its schematic. For the RF rows of the top these are signoff
-  sim runs of a1541d6, before the fixed tank was trimmed from 6.9 to 6.75 um, with the
-  rectifier's layout key taken out, run once outside CI; for the block rows they are the CI run, whose blocks are
-  schematics. bank_step's schematic figures are the bank's own bench on its schematic, run
-  before the bench took its tank from the coil, with its steps in fF taken over the 110.1 fF tank.
-- "CI": `signoff run` in the CI run of 28da69a on a clean clone (2026-12-25, section CI
-  below). The top runs on the extracted rectifier and the bank's schematic; rectifier_rail
-  and bank_step run on each block's own extraction, with parallel devices merged. "-" marks
-  a row with no drawn block.
+- "extracted rectifier, schematic bank": the top, with the rectifier from its merged
+  extraction and the bank and the fixed tank from their schematics, each MIM with its plate
+  capacitance to the substrate from a one-device extraction. Every wiring and plate
+  capacitance, and the wire estimates between the blocks, follow the kit's capacitance corner
+  (`sw_fox_cap`, x 1.19 at ss_cold and x 0.81 at ff_hot);
+- "extracted rectifier" and "extracted bank": the block alone on its merged extraction, with
+  Magic's values at every corner (signoff's `extracted` key can't take scaled values; the
+  scaled figures are below the table);
+- "schematic": the block's schematic; "model": the rail model; "RTL" and "routed": the logic.
 
-The fixed tank is sized for the drawn rectifier's wiring, so on the all-schematic netlist the
-mid-code tank is about 4 fF short. Its resonance then lies above 909 MHz and the best code at
--8 dBm moves up by two codes. At ff_hot the all-schematic rail at -12 dBm had not settled by the
-end of the run (1.23 V and falling, refused by the settling test).
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| pce (-8 dBm, 60 kOhm, best code) | >= 20% | 25.12% | 26.11% | 23.57% | extracted rectifier, schematic bank | met |
+| pce_typical (stretch) | >= 30% | 25.12% | | | extracted rectifier, schematic bank | stretch, not met |
+| rail_mid_code | >= 1.3 V | 1.544 V | 1.453 V | 1.407 V | extracted rectifier, schematic bank | met |
+| best_code (project) | 14 to 18 | 15 | 12 | 19 | extracted rectifier, schematic bank | pending |
+| input_peak_8dbm (project, at the best code) | <= 1.95 V | 2.101 V | 2.135 V | 2.057 V | extracted rectifier, schematic bank | pending |
+| rail_low_power (-12 dBm, 200 kOhm) | >= 1.3 V | 1.379 V | 1.237 V | not settled (1.198 V at 8 us) | extracted rectifier, schematic bank | pending |
+| tank_resonance (project) | 891 to 909 MHz | 903.3 MHz | 880.6 MHz | not measured | extracted rectifier, schematic bank | pending |
+| rail_high_power (-6 dBm, 200 kOhm) | 1.75 to 1.95 V | 1.815 V | 1.810 V | 1.799 V | extracted rectifier, schematic bank | met |
+| surge_peak (project) | <= 1.95 V | 1.816 V | 1.812 V | 1.800 V | extracted rectifier, schematic bank | met |
+| input_peak (project, -6 dBm) | <= 1.95 V | 2.331 V | 2.304 V | 2.340 V | extracted rectifier, schematic bank | pending |
+| startup | <= 20 us | 2.25 us | 4.46 us | 2.53 us | extracted rectifier, schematic bank | met |
+| reset_release (10 and 100 us ramps) | 1.05 to 1.25 V | 1.135 to 1.157 V | 1.141 to 1.161 V | 1.128 to 1.153 V | schematic | met |
+| reset_release_mismatch (20 samples, both ramps) | 1.05 to 1.25 V | 1.123 to 1.172 V | | | schematic | met |
+| reset_low_rail (project) | <= 0.2 | 9.4e-5 | 3.8e-4 | 7.4e-5 | schematic | met |
+| clamp_mismatch (20 samples) | 1.75 to 1.95 V | 1.809 to 1.857 V | | | schematic | met |
+| limiter_stability (worst over shunt current) | >= 45 deg | 85.1 deg | 84.7 deg | 85.5 deg | schematic | met |
+| idle_current | <= 2 uA | 0.663 uA | | | schematic | met |
+| comparator_offset (sigma, 30 samples) | <= 6 mV | 2.63 mV | 2.49 mV | 2.85 mV | schematic | met |
+| system_rail (with logic, coil +5%, at 22 us) | >= 1.3 V | 1.534 V | | | extracted rectifier, schematic bank | met |
+| system_search | >= 2 steps | 4 | | | extracted rectifier, schematic bank | met |
+| search_first_step (project) | 1 | 1 | | | extracted rectifier, schematic bank | met |
+| search_gains (project) | >= 2 | 2 | | | extracted rectifier, schematic bank | met |
+| rectifier_rail (rectifier alone) | >= 1.3 V | 1.436 V | 1.474 V | 1.408 V | extracted rectifier | met |
+| bank_step (bank alone) | 1.3 to 1.8% | 1.521% | 1.399% | 1.676% | extracted bank | met |
+| model_agreement (model against transistors, code 16) | <= 5% | 2.35% | not measured | 12.95% | model, extracted rectifier, schematic bank | pending |
+| calibration (model, -8 dBm, coil +-5%, 40 offsets) | >= 38 of 40 | 40 | | | model | met |
+| calibration_cycles (stretch) | <= 40 | 34 | | | model | met |
+| calibration_200k (project, model, -12 dBm, coil +-3%) | >= 38 of 40 | 40 | | | model | met |
+| calibration_200k_cycles (project, stretch) | <= 40 | 29 | | | model | met |
+| logic_bench (Icarus, around the rail equations) | 0 failures | 0 | | | RTL | met |
+| logic_reset (unknown outputs after reset) | 0 | 0 | | | RTL | met |
+| flow_setup (slow and fast Liberty, 5% derate) | >= 0 ns | 787.6 ns | | | routed | met |
+| flow_hold | >= 0 ns | 0.228 ns | | | routed | met |
+| flow_routing | 0 violations | 0 | | | routed | met |
 
-| Row | Limit | Schematic tt | ss_cold | ff_hot | CI tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|---|---|
-| pce (-8 dBm, 60 kOhm, best code) | >= 20% | 24.77% | 25.57% | 23.54% | 24.98% | 25.73% | 23.69% | met |
-| pce_typical (stretch) | >= 30% | 24.77% | | | 24.98% | | | stretch, not met |
-| rail_mid_code | >= 1.3 V | 1.512 V | 1.546 V | 1.434 V | 1.537 V | 1.552 V | 1.501 V | met |
-| best_code (project) | 14 to 18 | 17 | 17 | 18 | 15 | 15 | 16 | met |
-| input_peak_8dbm (project, at the best code) | <= 1.95 V | 2.088 V | 2.117 V | 2.056 V | 2.096 V | 2.122 V | 2.062 V | pending |
-| rail_low_power (-12 dBm, 200 kOhm) | >= 1.3 V | 1.325 V | 1.365 V | not settled | 1.372 V | 1.392 V | 1.333 V | met in CI |
-| tank_resonance (project) | 891 to 909 MHz | 918.3 MHz | 915.5 MHz | not settled | 902.3 MHz | 899.9 MHz | 908.1 MHz | met in CI |
-| rail_high_power (-6 dBm, 200 kOhm) | 1.75 to 1.95 V | 1.812 V | 1.817 V | 1.801 V | 1.814 V | 1.816 V | 1.805 V | met |
-| surge_peak (project) | <= 1.95 V | 1.813 V | 1.818 V | 1.802 V | 1.815 V | 1.817 V | 1.806 V | met |
-| input_peak (project, -6 dBm) | <= 1.95 V | 2.326 V | 2.317 V | 2.344 V | 2.330 V | 2.315 V | 2.352 V | pending |
-| startup | <= 20 us | 2.31 us | 2.95 us | 2.42 us | 2.27 us | 2.85 us | 2.26 us | met |
-| reset_release (10 and 100 us ramps) | 1.05 to 1.25 V | 1.135 to 1.157 V | 1.141 to 1.161 V | 1.128 to 1.153 V | - | - | - | met |
-| reset_release_mismatch (20 samples, both ramps) | 1.05 to 1.25 V | 1.123 to 1.176 V | | | - | | | met |
-| reset_low_rail (project) | <= 0.2 | 9.4e-5 | 3.8e-4 | 7.4e-5 | - | - | - | met |
-| clamp_mismatch (20 samples) | 1.75 to 1.95 V | 1.809 to 1.857 V | | | - | | | met |
-| limiter_stability (worst over shunt current) | >= 45 deg | 85.1 deg | 84.7 deg | 85.5 deg | - | - | - | met |
-| idle_current | <= 2 uA | 0.663 uA | | | - | | | met |
-| comparator_offset (sigma, 30 samples) | <= 6 mV | 2.63 mV | 2.49 mV | 2.85 mV | - | - | - | met |
-| system_rail (with logic, coil +5%, at 22 us) | >= 1.3 V | | | | 1.527 V | | | met |
-| system_search | >= 2 steps | | | | 4 | | | met |
-| search_first_step (project) | 1 | | | | 1 | | | met |
-| search_gains (project) | >= 2 | | | | 2 | | | met |
-| rectifier_rail (rectifier alone) | >= 1.3 V | | | | 1.436 V | 1.474 V | 1.408 V | met |
-| bank_step (bank alone) | 1.3 to 1.8% | 1.628% | 1.535% | 1.790% | 1.521% | 1.399% | 1.676% | met |
-| model_agreement (model against transistors, code 16) | <= 5% | | | | 2.21% | 2.80% | 4.44% | met |
-| calibration (model, -8 dBm, coil +-5%, 40 offsets) | >= 38 of 40 | | | | 40 | | | met |
-| calibration_cycles (stretch) | <= 40 | | | | 34 | | | met |
-| calibration_200k (project, model, -12 dBm, coil +-3%) | >= 38 of 40 | | | | 40 | | | met |
-| calibration_200k_cycles (project, stretch) | <= 40 | | | | 29 | | | met |
-| logic_bench (Icarus, around the rail equations) | 0 failures | | | | 0 | | | met |
-| logic_reset (unknown outputs after reset) | 0 | | | | 0 | | | met |
-| flow_setup (slow and fast Liberty, 5% derate) | >= 0 ns | | | | 787.6 ns | | | met |
-| flow_hold | >= 0 ns | | | | 0.228 ns | | | met |
-| flow_routing | 0 violations | | | | 0 | | | met |
+The RF rows that miss all miss at ss_cold and ff_hot, for one reason. About 21 fF of the 106 fF
+port at code 16 is MIM plate and wiring, which follows the capacitance corner, so the port moves
+by +5.0% at ss_cold and -5.0% at ff_hot, about 3.3 codes, and code 16 is then off resonance.
+The rail is still there at the right code: at -12 dBm into 200 kOhm it reads 1.406 V at code 13
+at ss_cold and 1.331 V at code 19 at ff_hot, and pce at the best code holds at every corner
+(design notes, "Parasitics that follow the corner"). The bank's bus MIMs carry most of that
+share, and the bank's redesign for a drawn port is the next piece of work. Before the plates
+and the scaling went in, CI (28da69a) met every row but the input peaks, at 1.372, 1.392 and
+1.333 V for rail_low_power.
 
-The system rows were run once, in CI, on the extracted rectifier; rectifier_rail was not run
-on the rectifier's schematic. bank_step is judged on the extraction, over the 110.1 fF that
-resonates with the nominal coil at 900 MHz. On the bank's schematic the larger step at ff_hot
-is 1.83% of that tank, over the limit, and the layout takes 5 to 6% off the steps.
+On copies of the merged extractions scaled to the corner (`scripts/scaled_block_rows.py`, run
+once outside CI on this tree), rectifier_rail reads 1.474 and 1.414 V and bank_step
+1.326% and 1.699% at ss_cold and ff_hot.
 
-The plot below is drawn by `scripts/plot_system.py` from the system bench's waveform of the CI
-run of 6ba87f1 (tt, extracted rectifier). The reset holds rst_n low from the first carrier cycle and
-releases at 1.147 V. The search rejects code 17 (6 to 11 us), then keeps 15 and 14 on a higher
-rail each time and steps to 13 at 21 us, where the run ends. The spike to 31 at 11 us is the
-plot reading the five code bits while they change at slightly different times; the rail shows
-no dip at that carry step.
+The plot below is drawn by `scripts/plot_system.py` from the system bench's waveform of the
+signoff run of this tree (tt, extracted rectifier, schematic bank). The
+reset holds rst_n low from the first carrier cycle and releases at 1.148 V. The search rejects
+code 17 (6 to 11 us), then keeps 15 and 14 on a higher rail each time and steps to 13 at 21 us,
+where the run ends. The spike to 31 at 11 us is the plot reading the five code bits while they
+change at slightly different times; the rail shows no dip at that carry step.
 
 ![Power-up and search at typical](doc/system_tt.png)
 
-Checks made once outside CI at typical (extracted rectifier, bank schematic, the netlist of
-the pce run). The carry step ran on 3b4e022, before the fixed tank's trim, the code sweep
-after it, and the settle check on the pce of this tree, with the netlist of the CI run of
-4e94a14:
+Checks made once outside CI at typical. The code sweep ran on the netlist of this table
+(extracted rectifier, schematic bank with its plates, scaled wiring). The settle check and the
+carry step ran on the netlist before the plates and the scaling (the settle check with that of
+the CI run of 4e94a14, the carry step on 3b4e022) and were not repeated:
 
+- Code sweep at -12 dBm into 200 kOhm, nominal coil (`benches/rail_low.sp` with the code
+  changed, after the fixed tank's re-trim): the rail reads 1.3735, 1.3785 and 1.3575 V at codes
+  15, 16 and 17, so code 16 is best by 5 mV (design notes, "Parasitics that follow the
+  corner").
 - Settle check (design review R4): pce at code 16 started 5% above and 5% below its final rail
   (1.5367 V) and held until the settling test accepted it read 24.833% and 24.832%, a spread
-  of 0.006% against 1% (`scripts/settle_check.py`). On 3b4e022, with separate runs that
-  restarted from the fitted rail, it read 24.697% and 24.696%.
-- Code sweep at -12 dBm into 200 kOhm, nominal coil (the coil check, `benches/rail_low.sp`
-  with the code changed, after the fixed tank's trim to 6.75 um): the rail reads 1.369, 1.372
-  and 1.345 V at codes 15, 16 and 17, so code 16 is best by 3.0 mV (design notes, "Coil check
-  on the shared bus"). Before the trim code 15 led by 4.9 mV.
+  of 0.006% against 1% (`scripts/settle_check.py`).
 - Carry step from code 17 to 15 at -12 dBm into 200 kOhm (`benches/carry_step.sp`): the rail
   dipped by 5 mV, from 1.352 V to 1.347 V, against the reset's falling threshold of 0.99 V, and
   rst_n stayed high.
@@ -145,12 +149,16 @@ devices of equal model, size, terminals and junctions become one device with m, 
 dummies are left out, and equal MIMs on the same plates are merged the same way. signoff's
 LVS matches that netlist against the schematic. The bank's 398 MOS devices become 189, and
 its step bench runs in half the time with the same figures (design notes, "CI over its
-budget"). The two blocks:
+budget"). The same script writes a copy with every capacitor scaled by the kit's field-oxide
+corner parameter, which the top includes through signoff's `netlist` key. `make layout` also
+draws and extracts one lone MIM of each size that the schematic cells use
+(`layout/mim_plate.tcl`), and `scripts/add_plates.py` writes the bank's and the fixed tank's
+schematics with those plate capacitances for the top (`build/plates/`). The two blocks:
 
 | Block | Size | DRC, LVS | Own row (extracted, worst corner) | In the top |
 |---|---|---|---|---|
-| rectifier | 76.8 um2 | pass | rectifier_rail, at least 1.3 V: 1.408 V at ff_hot | extracted |
-| tuning_bank | 141.3 x 86.0 um | pass | bank_step, 1.3 to 1.8%: 1.399% at ss_cold | schematic (pending) |
+| rectifier | 76.8 um2 | pass | rectifier_rail, at least 1.3 V: 1.408 V at ff_hot | merged extraction, capacitors scaled to the corner |
+| tuning_bank | 141.3 x 86.0 um | pass | bank_step, 1.3 to 1.8%: 1.399% at ss_cold | schematic with MIM plates (pending) |
 
 The rectifier's rows are placed A B B A, NMOS below and PMOS above, each device in a guard ring
 tied to its source. rf_p runs above each row and rises on the left, rf_n runs below it and
@@ -174,7 +182,8 @@ signoff/tuning_bank.toml`). The drawn bank still can't go into the top. Its extr
 98.0 fF at code 16 against 63.7 fF on the schematic, because about 40 fF a side lies
 between each bus and vss, mostly the MIMs' bottom plates over the substrate and the bus trunk.
 That fills the tank before the rectifier and the RF shunt are counted, so the top is simulated
-on the bank's schematic (design notes, "Bank on a shared bus").
+on the bank's schematic, with the plate capacitance of its bus MIMs (design notes, "Bank on a
+shared bus" and "Parasitics that follow the corner").
 
 ![Tuning bank layout](doc/tuning_bank_layout.png)
 
@@ -223,10 +232,12 @@ pending list, `signoff/pending`, which `make check` prints first.
 The bench supplies the 1 MHz clock (1 kOhm, 1 ns edges), the 0.6 V reference (10 kOhm) and the
 100 nA bias (100 MOhm). Every RF bench drives the top from a floating 50 Ohm differential sine
 through two coil halves with Q = 30 (`benches/source.inc`). The nominal coil is 284 nH in all, set once in `benches/coil.inc`, which the bank's bench also reads.
-The tank is the bridge, `tank_capacitor` (native gate capacitance behind MIM, about 21 fF) and
-the bank (about 64 fF at code 16). Every unit of the bank is native gate capacitance on a bus
-fed through one MIM stack a side, so no MIM carries the swing on its own, and the tank moves
-by 0.6% at ss_cold and 1.3% at ff_hot.
+The tank is the bridge, `tank_capacitor` (native gate capacitance behind a MIM, about 7 fF
+with its plates), the bank (about 64 fF at code 16 and 14 fF more from its bus MIMs' plates),
+the RF shunt and the wiring. Every unit of the bank is native gate capacitance on a bus fed
+through one MIM stack a side, so no MIM carries the swing on its own. About 21 fF of the
+106 fF port at code 16 is MIM plate and wiring, which follows the capacitance corner, and the
+port moves by +5.0% at ss_cold and -5.0% at ff_hot.
 
 ## Benches
 
@@ -242,7 +253,7 @@ with the fault reruns.
 |---|---|---|---|---|---|---|
 | pce | command (`python3 -m abbrect.pce`) | top, -8 dBm, 60 kOhm, one run: code 16 held 3 us from a 1.65 V rail, then the climb, each code held from 2 us on until it settles | pce_pct, rail_mid_v, best_code, absorbed_uw, vdiff_peak_v | 9 us of the top (4 codes) | 6.5 min | 3 |
 | rail_low | deck and post (`python3 -m abbrect.rail_low`) | -12 dBm, 200 kOhm, code 16, rail started at 1.3 V | rail_v, resonance_mhz | 8 us of the top | 5.8 min | 3 |
-| rail_high | deck | -6 dBm, 200 kOhm, code 16, from 0 V | rail_v, vdiff_peak_v, peak_v | 8 us of the top | 5.8 min | 3 |
+| rail_high | deck | -6 dBm, 200 kOhm, code 16, from 0 V | rail_v, vdiff_peak_v, peak_v; for the absolute-maximum table bus_peak_v, gate_node_peak_v, plate_peak_v, bus_plate_peak_v | 8 us of the top | 5.8 min | 3 |
 | startup | deck | -12 dBm, 200 kOhm, from 0 V, stops at release (20 us at most) | release_us | 2.3 us of the top | 1.6 min | 3 |
 | system | deck with d_cosim and post (`python3 -m abbrect.system`) | top with the logic, -8 dBm, 60 kOhm, coil +5%, from 0 V | rail_v, release_v, code_steps, first_up_rejected, down_steps_gained | 22 us of the top | 19.7 min | 1 |
 | clamp | deck | limiter, bias, reservoir at 5 and 150 uA | rail_v | 80 us | 0.8 s | 20 |
@@ -252,7 +263,7 @@ with the fault reruns.
 | iq | deck | por, comparator, hold, limiter and bias at 1.5 V, clock running | iq_ua | 30 us | 4.4 s | 1 |
 | rail (rectifier.toml) | deck | merged extraction of the rectifier behind the source and coil, -12 dBm, 200 kOhm, 12 MIM tank sizes | rail_v, tank_w_um | 60 us of the bridge | 0.7 min | 3 |
 | step (tuning_bank.toml) | deck | merged extraction of the bank at 1.7 V peak, rail held at 1.35 V, codes 0, 15, 16, 17 and 31, 20 periods after 1 us | step_pct, cap and Q at each code | 5.1 us of the bank | 5.1 min | 3 |
-| model | command (`python3 -m abbrect.model`) | fits of the RF blocks alone with the rail held; the RF blocks behind the source and coil, one run a load (60 and 200 kOhm) from -12 to -10, -8 and -6 dBm at code 16, each power held until it settles; at tt, 160 calibrations with the RTL in d_cosim, the model, and the transistor reset, hold and comparator | rail_error_pct; at tt cal_hits, cal_cycles, cal_hits_200k, cal_cycles_200k | 26.5 us of the chain at tt (18.5 us into 200 kOhm, 8 us into 60 kOhm), and the fits | 19.7 min at tt, with the calibrations | 4 |
+| model | command (`python3 -m abbrect.model`) | fits of the RF blocks alone with the rail held; the RF blocks behind the source and coil, one run a load (60 and 200 kOhm) from -12 to -10, -8 and -6 dBm at code 16, each power held until it settles; at tt, 160 calibrations with the RTL in d_cosim, the model, and the transistor reset, hold and comparator | rail_error_pct, best_code (the model's); at tt cal_hits, cal_cycles, cal_hits_200k, cal_cycles_200k | 26.5 us of the chain at tt (18.5 us into 200 kOhm, 8 us into 60 kOhm), and the fits | 19.7 min at tt, with the calibrations | 4 |
 | logic | command (`python3 -m abbrect.logic`), no corners | Icarus bench of tune_search around the rail's L-match equations, with the reset test | failures, unknown_outputs | none | 1 s | 2 |
 | flow | command (`python3 -m abbrect.flow`), no corners | stock OpenROAD flow on sky130hd, slow and fast Liberty, 1 MHz, 5% derate (`flow/run.sh`) | setup_slack_ns, hold_slack_ns, violations | none | 1.4 min | 1 |
 
