@@ -37,8 +37,8 @@ $(BUILD)/abbrect_rail.osdi: model/abbrect_rail.va | $(BUILD)
 # signoff's settings, into extract/CELL.spice, and scripts/merge_extraction.py writes
 # CELL.merged.spice from it: the same netlist with its parallel devices merged, which the
 # block configurations simulate (their extracted key). CELL.scaled.spice has its capacitors
-# scaled by the kit's field-oxide corner parameter, for the top. Magic exits cleanly after a failed script, so
-# the GDS and the extraction are checked for.
+# scaled by the kit's field-oxide corner parameter, for the top. Magic exits cleanly after a
+# failed script, so the GDS and the extraction are checked for.
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS = rectifier tuning_bank
 
@@ -96,16 +96,12 @@ check: test signoff
 test: logic model
 	python3 -m pytest -q tests
 
-# Four runs at a time: each ngspice run's CPU time grows with the runs that share the machine
-# (rail_low at tt took 297 s beside two others and 840 s beside eight), and CI's budget is CPU.
-SIGNOFF_JOBS ?= 4
-
 signoff: logic model layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/rectifier.toml -j $(SIGNOFF_JOBS)
-	signoff run signoff/tuning_bank.toml -j $(SIGNOFF_JOBS)
-	signoff run signoff/abbrect.toml -j $(SIGNOFF_JOBS)
+	signoff run signoff/rectifier.toml
+	signoff run signoff/tuning_bank.toml
+	signoff run signoff/abbrect.toml
 
 # WHOLE CIRCUIT AT TYPICAL
 system-plot: logic

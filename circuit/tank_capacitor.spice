@@ -1,7 +1,7 @@
 .subckt tank_capacitor rf_p rf_n vref vss
 
 * RF_P SIDE
-* The MIM blocks the input's DC, so the gate can sit above ground. At about six times the
+* The MIM blocks the input's DC, so the gate can sit above ground. At about five times the
 * gate node's capacitance it carries a sixth of the swing. The gate was cut from four devices
 * of 6.75 um to one of 8.6 um when the MIM plates of the bank and of this cell joined the
 * tank (18 fF across the port at typical), so that code 16 stays the best code at -12 dBm

@@ -100,7 +100,7 @@ Absolute maximum ratings
 
 The port is characterised up to -6 dBm of available power. The table gives the highest
 voltage across each group of devices at -6 dBm into 200 kOhm at code 16, over the whole 8 us
-run from a discharged rail, surge included (rail_high bench, signoff run of this tree, extracted
+run from a discharged rail, surge included (rail_high bench, CI run of 3923ad8, extracted
 rectifier, schematic bank and fixed tank with their MIM plates). The clamps' figures are the
 node's peak less the 0.6 V reference on their gate and drain. The 1.8 V devices are held to
 1.95 V by the project's rows. The open bank plates still rise at the end of the run, so their
@@ -173,7 +173,7 @@ ties, which waits on the bank's redesign with a defined plate level.
 Characteristics
 ---------------
 
-Every figure is from the signoff run of this tree (``signoff run`` on a clean clone, 2026-12-25) at
+Every figure is from the CI run of 3923ad8 (``signoff run`` on a clean clone, 2026-12-25) at
 the three corners that CI runs: tt (typical, 27 C), ss_cold (slow transistors, high resistance
 and capacitance, 0 C) and ff_hot (fast transistors, low resistance and capacitance, 70 C).
 Blocks on a fixed supply see 1.5, 1.3 and 1.95 V there; the RF rows make their own rail. The
@@ -444,7 +444,7 @@ Above about -8 dBm into 200 kOhm the limiter holds the rail near 1.82 V.
 Rail against code at -8 dBm into 60 kOhm at typical, on the model, with the coil at nominal
 and 5% off. The model's best code lies above the transistors': at -8 dBm into 60 kOhm with the
 nominal coil it is 17 at tt and 20 at ff_hot, against the transistors' 15 and 19 (model.best_code
-and pce.best_code, signoff run of this tree; the model bench gave no figure at ss_cold). Calibration
+and pce.best_code, CI run of 3923ad8; the model bench gave no figure at ss_cold). Calibration
 hits are counted against the model's own swept optimum, not the transistors' best code.
 
 .. image:: rail_code.png
@@ -455,8 +455,8 @@ the 40 offsets (6 mV sigma, fixed seeds) at each coil.
 .. image:: calibration.png
 
 Power-up with the search logic at typical, -8 dBm into 60 kOhm, coil 5% high (system bench,
-extracted rectifier, schematic bank, the signoff run of this tree). rst_n
-releases at 1.148 V and the search then rejects code 17 and climbs down to 13.
+extracted rectifier, schematic bank, CI run of 3923ad8). rst_n releases at 1.148 V and the
+search then rejects code 17 and climbs down to 13.
 
 .. image:: system_tt.png
 

@@ -801,7 +801,7 @@ once outside CI):
      - 110.9 fF, 17.9 uS
      - 100.3 fF, 17.2 uS
 
-The plates and scaling add 18.2 fF at typical. The passive share of the port (wiring and
+The plates add 18.2 fF at typical. The passive share of the port (wiring and
 plates) is now about 21 fF of 106 fF, so the port moves by +5.0% at ss_cold and -5.0% at
 ff_hot, against +0.7% and -0.8% before.
 
@@ -841,7 +841,7 @@ code is under 1.2% of it and bank_step fails at every corner.
 The corners on the honest port
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the re-trimmed fixed tank, the signoff run of this tree meets pce, rail_mid_code, rail_high_power,
+With the re-trimmed fixed tank, the CI run of 3923ad8 meets pce, rail_mid_code, rail_high_power,
 surge_peak, startup and the system rows, and misses rail_low_power, tank_resonance and
 best_code at ss_cold and ff_hot. At -12 dBm into 200 kOhm and code 16 the rail reads 1.237 V at
 ss_cold (880.6 MHz) and had not settled at ff_hot after 8 us (1.198 V over the last 50
@@ -915,3 +915,16 @@ merged extractions scaled to ss_cold and ff_hot. rectifier_rail read 1.474 and 1
 1.474 and 1.408 V on Magic's values, and bank_step 1.326% and 1.699%, against 1.399% and
 1.676%. The scaled bus capacitance at ss_cold takes bank_step to within 0.03% of its lower
 limit.
+
+CI's cost
+~~~~~~~~~
+
+The CI run of 3923ad8 let signoff start four runs at a time, because single rail_low runs had
+taken about 290 s of CPU beside two others and 830 to 850 s beside eight while we trimmed the
+tank. In CI each run kept its wall time (rail_low 4.7 to 5.1 minutes, against 5.0 to 5.2 with
+eight at a time in a signoff run of the same tree), CI took 188.6 CPU-minutes and its wall time
+grew from about 45 to 57 min 40 s. The slow runs of the trim had shared the machine with more
+runs than it has cores. The Makefile went back to signoff's default. The CPU over the 173.8
+CPU-minutes of 28da69a comes from the corners of the honest port: pce climbs four codes down
+at ss_cold and three up at ff_hot, and the model's chain at ss_cold holds its first point for
+its whole count before it gives up.

@@ -241,7 +241,7 @@ and D5 in part. D1, D3 and the rest of D5 wait for the drawn port.
        sw_fox_cap (``scripts/add_plates.py``). The fixed tank was re-trimmed for it to one 8.6 um
        gate and a 6 x 6 um MIM a side, and code 16 is the best code at -12 dBm into 200 kOhm at
        typical by 5 mV (design notes, "Parasitics that follow the corner").
-     - tank_resonance and best_code in the signoff run of this tree: 903.3 MHz and 15 at tt; ss_cold and
+     - tank_resonance and best_code in the CI run of 3923ad8: 903.3 MHz and 15 at tt; ss_cold and
        ff_hot miss both (pending, with D4)
    * - D3
      - Open bank plates pass 1.95 V at -6 dBm. At ff_hot from a discharged start the open
@@ -262,7 +262,7 @@ and D5 in part. D1, D3 and the rest of D5 wait for the drawn port.
        them through its netlist key and the block rows run on scaled copies outside CI (pending,
        scaled_extractions). On this netlist the port moves by +5.0% and -5.0% at ss_cold and
        ff_hot, and rail_low_power, tank_resonance and best_code miss there (pending).
-     - rail_low_power, tank_resonance and best_code at every corner in the signoff run of this tree;
+     - rail_low_power, tank_resonance and best_code at every corner in the CI run of 3923ad8;
        rectifier_rail and bank_step from ``scripts/scaled_block_rows.py``
    * - D5
      - The model is fitted on an unsettled bank. From an operating-point start the bank at
@@ -272,7 +272,7 @@ and D5 in part. D1, D3 and the rest of D5 wait for the drawn port.
      - Partly closed. The datasheet states the model's best code beside the transistors', that
        calibration is judged against the model's own optimum, and the start-up range at
        -12 dBm. D3's plate level, which removes the drift, waits on the bank's redesign.
-     - model.best_code against pce.best_code in the signoff run of this tree; the datasheet
+     - model.best_code against pce.best_code in the CI run of 3923ad8; the datasheet
    * - D6
      - CI was too slow for its machine. Two clean-clone CI runs failed on time, one of them at
        758 CPU-minutes, against 244 on the machine that made the README's figures. The top

@@ -26,7 +26,7 @@ so the tag keeps its read range when the antenna is detuned.
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, the absolute
 maximum ratings, every row at the three corners and the main curves. The model rows come from
 the Verilog-A rail model (`model/abbrect_rail.va`), fitted at each corner by the model bench.
-Every figure below is from `signoff run` in the signoff run of this tree on a clean clone (2026-12-25,
+Every figure below is from `signoff run` in the CI run of 3923ad8 on a clean clone (2026-12-25,
 section CI below). The "Netlist" column says what was simulated:
 
 - "extracted rectifier, schematic bank": the top, with the rectifier from its merged
@@ -87,13 +87,13 @@ and the scaling went in, CI (28da69a) met every row but the input peaks, at 1.37
 1.333 V for rail_low_power.
 
 On copies of the merged extractions scaled to the corner (`scripts/scaled_block_rows.py`, run
-once outside CI on this tree), rectifier_rail reads 1.474 and 1.414 V and bank_step
+once outside CI on the tree of 3923ad8), rectifier_rail reads 1.474 and 1.414 V and bank_step
 1.326% and 1.699% at ss_cold and ff_hot.
 
 The plot below is drawn by `scripts/plot_system.py` from the system bench's waveform of the
-signoff run of this tree (tt, extracted rectifier, schematic bank). The
-reset holds rst_n low from the first carrier cycle and releases at 1.148 V. The search rejects
-code 17 (6 to 11 us), then keeps 15 and 14 on a higher rail each time and steps to 13 at 21 us,
+CI run of 3923ad8 (tt, extracted rectifier, schematic bank). The reset holds rst_n low from the
+first carrier cycle and releases at 1.148 V. The search rejects code 17 (6 to 11 us), then
+keeps 15 and 14 on a higher rail each time and steps to 13 at 21 us,
 where the run ends. The spike to 31 at 11 us is the plot reading the five code bits while they
 change at slightly different times; the rail shows no dip at that carry step.
 
@@ -243,7 +243,8 @@ port moves by +5.0% at ss_cold and -5.0% at ff_hot.
 
 Each bench runs at tt, ss_cold and ff_hot unless its row names fewer corners. The CPU column is
 user and system time from `/usr/bin/time -v` around `signoff sim ... BENCH --corner tt`, run
-once for each bench on this machine with other runs sharing its eight cores; a bench with
+once for each bench on the tree of 28da69a, before the MIM plates and the fixed tank's re-trim,
+on this machine with other runs sharing its eight cores; a bench with
 mismatch samples is divided by its runs. ngspice runs on one thread. The model bench runs its
 two chain sweeps at once and then four calibrations at once, and its figure is their sum.
 "Simulated" is the transient time of one run at tt. "Runs" counts the runs of one CI run,
@@ -280,40 +281,41 @@ use KLU; the block benches keep the default solver (design notes, "CI over its b
 
 `.ci/run` installs make, patch and the Python packages, checks that ngspice, Icarus, OpenVAF,
 Yosys, OpenROAD with the stock flow, Magic, signoff and the sky130A Magic setup are present,
-and runs `make check`. The CI run of 28da69a on a clean clone with an empty HOME (2026-12-25;
-after it only the documents changed) exited 0 after 45 min 11 s of wall time on 8 cores and
-173.8 CPU-minutes (user and system time of `.ci/run` and everything it started, from
-`/usr/bin/time -v`). It ended SIGNOFF PASS for the rectifier, SIGNOFF PASS for the bank and
-SIGNOFF OPEN for the top, with every failure on the pending list (input_peak and
-input_peak_8dbm). All four planted faults were caught: the rectifier's missing gate via fails
-lvs, the reset's divider tap one segment low fails reset_release, the swapped hold phases
-fail calibration, and the inverted decision sense fails logic_bench. Every figure equals that
-of the CI run of 4e94a14 (175.1 CPU-minutes, 46 min 18 s), which set KLU for the rectifier's
-and the bank's whole configurations rather than in the step deck.
+and runs `make check`. The CI run of 3923ad8 on a clean clone with an empty HOME (2026-12-25)
+exited 0 after 57 min 40 s of wall time on 8 cores and 188.6 CPU-minutes (user and system time
+of `.ci/run` and everything it started, from `/usr/bin/time -v`). It ended SIGNOFF PASS for
+the rectifier, SIGNOFF PASS for the bank and SIGNOFF OPEN for the top, with every failure on
+the pending list: input_peak and input_peak_8dbm at every corner, and rail_low_power,
+tank_resonance, best_code and model_agreement at ss_cold and ff_hot. All four planted faults
+were caught: the rectifier's missing gate via fails lvs, the reset's divider tap one segment
+low fails reset_release, the swapped hold phases fail calibration, and the inverted decision
+sense fails logic_bench.
 
-The CI run of 1585b0f, with KLU in every configuration, took 51 min 20 s and 191.5
-CPU-minutes and failed: limiter_stability was not measured (design notes, "CI over its
-budget"). Before this work CI took 244.4 and 269.0 CPU-minutes (6ba87f1 and 9a63752) on the
-machine that made the earlier figures, whose bench times were close to this machine's
-(rail_low 6 to 6.5 minutes there, 5.8 here with KLU).
+That run let signoff start four runs at a time, against one for each core before. Each run's
+wall time stayed as it was (rail_low 4.7 to 5.1 minutes, against 5.0 to 5.2 in a run of the
+same tree with eight at a time), so CPU was not saved and the wall time grew, and the
+Makefile went back to signoff's default.
+
+Before the MIM plates and the scaled wiring, the CI run of 28da69a took 173.8 CPU-minutes and
+45 min 11 s. The honest port costs more at the corners: pce climbs from code 16 to 12 at
+ss_cold and to 19 at ff_hot, and the model bench's chain at ss_cold runs through its whole
+hold count at -12 dBm before it gives up. Before the cost work of the last issue CI took 244.4
+and 269.0 CPU-minutes (6ba87f1 and 9a63752).
 
 Each bench's time-out (`minutes`) is at least three times its longest wall time in the CI runs
-of 1585b0f, 4e94a14 and 28da69a, the longest of the three in parentheses: system 75 minutes
-(20.9), pce and both rail benches 25 (7.4), the model bench 45 (13.5), the bank's step bench
-20 (4.9), startup 10 (2.0), the flow 15 (1.2) and every other bench 5 (under 0.6).
-The longest single run is the system bench.
+of 28da69a and 3923ad8, the longest in parentheses: system 75 minutes (20.9), pce 35 (9.9),
+both rail benches 25 (5.2), the model bench 45 (13.5), the bank's step bench 20 (4.9),
+startup 10 (2.7), the flow 15 (1.2) and every other bench 5 (under 0.6). The longest single
+run is the system bench.
 
-CI is inside its wall-time limit and over its CPU budget. It needs 173.8 CPU-minutes against
-the 160 that keep a 2-core machine inside CI's 120 minutes, and a machine of this class can be
-twice as slow again. From the wall times of that run, the model bench takes about 70 of them (20 at tt, 14 to
-18 at the other corners and 20 more for the fault), the RF benches of the top about 77, the
-bank's step bench 13 and the offset bench 10. The model bench at tt runs twice, once
-more for the hold-swap fault: the locked rows calibration and calibration_cycles read
-`model.cal_hits` and `model.cal_cycles`, so calibration can't move to a bench of its own
+CI is inside its wall-time limit and over its CPU budget of 160 CPU-minutes, which keeps a
+2-core machine inside CI's 120 minutes (signoff/pending, ci_cpu). The model bench at tt runs
+twice, once more for the hold-swap fault: the locked rows calibration and calibration_cycles
+read `model.cal_hits` and `model.cal_cycles`, so calibration can't move to a bench of its own
 (signoff/pending, calibration_bench). Two thirds of every top run and five sixths of every
-chain run is the bank's schematic, whose slow open plates also set how long the chain's
-points at -12 dBm take to settle. The redesign of the bank for the drawn port is the next
-lever (design review, D1, D3 and D6).
+chain run is the bank's schematic, whose slow open plates also set how long the chain's points
+at -12 dBm take to settle. The redesign of the bank for the drawn port is the next lever
+(design review, D1, D3 and D6).
 
 ## Notes
 
