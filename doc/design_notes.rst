@@ -922,9 +922,10 @@ CI's cost
 The CI run of 3923ad8 let signoff start four runs at a time, because single rail_low runs had
 taken about 290 s of CPU beside two others and 830 to 850 s beside eight while we trimmed the
 tank. In CI each run kept its wall time (rail_low 4.7 to 5.1 minutes, against 5.0 to 5.2 with
-eight at a time in a signoff run of the same tree), CI took 188.6 CPU-minutes and its wall time
-grew from about 45 to 57 min 40 s. The slow runs of the trim had shared the machine with more
-runs than it has cores. The Makefile went back to signoff's default. The CPU over the 173.8
+eight at a time in a signoff run of the same tree). CI took 188.6 CPU-minutes and 57 min 40 s,
+against 194.7 and 49 min 15 s for the same tree at signoff's default (CI run of 1d171c5). The
+slow runs of the trim had shared the machine with more runs than it has cores. A 3% saving,
+within this machine's spread, was not worth 8.5 minutes, and the default stays. The CPU over the 173.8
 CPU-minutes of 28da69a comes from the corners of the honest port: pce climbs four codes down
 at ss_cold and three up at ff_hot, and the model's chain at ss_cold holds its first point for
 its whole count before it gives up.

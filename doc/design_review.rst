@@ -281,8 +281,9 @@ and D5 in part. D1, D3 and the rest of D5 wait for the drawn port.
      - Partly fixed. pce climbs the codes on one run and the model check sweeps the power on one
        run a load, each point held until the settling test accepts it. The drawn blocks are
        simulated from Magic's extraction with parallel devices merged, the RF benches use KLU,
-       and every time-out is at least three times the bench's wall time in CI. CI still needs
-       173.8 CPU-minutes against 160 (CI run of 28da69a, against 244.4 before). Calibration can't leave the model bench while the
+       and every time-out is at least three times the bench's wall time in CI. CI needed
+       173.8 CPU-minutes against 160 (CI run of 28da69a, against 244.4 before), and 194.7 on the
+       honest port of D2 and D4 (CI run of 1d171c5). Calibration can't leave the model bench while the
        locked rows read ``model.cal_hits``, so the hold-swap fault reruns the whole model
        bench, and the bank's schematic takes two thirds of every top run.
      - CI's CPU-minutes from ``/usr/bin/time -v`` and each bench's CPU in the README;

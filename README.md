@@ -291,10 +291,11 @@ were caught: the rectifier's missing gate via fails lvs, the reset's divider tap
 low fails reset_release, the swapped hold phases fail calibration, and the inverted decision
 sense fails logic_bench.
 
-That run let signoff start four runs at a time, against one for each core before. Each run's
-wall time stayed as it was (rail_low 4.7 to 5.1 minutes, against 5.0 to 5.2 in a run of the
-same tree with eight at a time), so CPU was not saved and the wall time grew, and the
-Makefile went back to signoff's default.
+That run let signoff start four runs at a time, against one for each core before. The CI run
+of 1d171c5, which differs only in going back to signoff's default and in the documents, gave
+the same figures, verdicts and caught faults, and took 194.7 CPU-minutes and 49 min 15 s. Four
+runs at a time saved about 3% of the CPU (within what this machine varies from run to run)
+and cost 8.5 minutes of wall time, so the default stays.
 
 Before the MIM plates and the scaled wiring, the CI run of 28da69a took 173.8 CPU-minutes and
 45 min 11 s. The honest port costs more at the corners: pce climbs from code 16 to 12 at
@@ -303,9 +304,9 @@ hold count at -12 dBm before it gives up. Before the cost work of the last issue
 and 269.0 CPU-minutes (6ba87f1 and 9a63752).
 
 Each bench's time-out (`minutes`) is at least three times its longest wall time in the CI runs
-of 28da69a and 3923ad8, the longest in parentheses: system 75 minutes (20.9), pce 35 (9.9),
-both rail benches 25 (5.2), the model bench 45 (13.5), the bank's step bench 20 (4.9),
-startup 10 (2.7), the flow 15 (1.2) and every other bench 5 (under 0.6). The longest single
+of 28da69a, 3923ad8 and 1d171c5, the longest in parentheses: system 75 minutes (20.9), pce 35
+(10.7), both rail benches 25 (5.4), the model bench 45 (13.5), the bank's step bench 20 (4.9),
+startup 10 (2.8), the flow 15 (1.2) and every other bench 5 (under 0.6). The longest single
 run is the system bench.
 
 CI is inside its wall-time limit and over its CPU budget of 160 CPU-minutes, which keeps a
