@@ -9,7 +9,6 @@ the substrate. The kit's MIM model has no capacitance to the substrate.
 import sys
 from collections import defaultdict
 
-import merge_extraction
 from merge_extraction import farads, read_lines
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -17,10 +16,6 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 def fail(message):
     sys.exit(f"add_plates: {message}")
-
-
-# errors met by the shared reader carry this script's name
-merge_extraction.fail = fail
 
 
 def mim_size(words, where):
@@ -35,7 +30,7 @@ def read_plates(path):
     """The MIM size and the capacitance of its top and bottom plates to the substrate."""
     ports = mim = None
     caps = defaultdict(float)
-    for number, line in read_lines(path):
+    for number, line in read_lines(path, fail):
         words = line.split()
         head = words[0].lower()
         where = f"{path}:{number}"
@@ -48,7 +43,7 @@ def read_plates(path):
         elif head.startswith("x") and mim is None and len(words) > 3 and words[3] == MIM:
             mim = words[1:3], mim_size(words, where)
         elif head.startswith("c") and len(words) == 4:
-            caps[frozenset(words[1:3])] += farads(words[3], where)
+            caps[frozenset(words[1:3])] += farads(words[3], where, fail)
         else:
             fail(f"{where}: not a lone MIM's extraction: {line}")
     else:
@@ -87,7 +82,7 @@ def main(argv):
     start = end = None
     names = set()
     added = []
-    for number, line in read_lines(schematic):
+    for number, line in read_lines(schematic, fail):
         words = line.split()
         head = words[0].lower()
         where = f"{schematic}:{number}"

@@ -17,7 +17,7 @@ def fail(message):
     sys.exit(f"merge_extraction: {message}")
 
 
-def read_lines(path):
+def read_lines(path, fail=fail):
     """The lines of a SPICE file, with continuations joined and comments dropped."""
     try:
         text = open(path).read()
@@ -50,7 +50,7 @@ def subckt_line(path):
     fail(f"{path} holds no .subckt")
 
 
-def farads(text, where):
+def farads(text, where, fail=fail):
     try:
         if text[-1].lower() in UNITS:
             return float(text[:-1]) * UNITS[text[-1].lower()]

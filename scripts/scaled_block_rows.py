@@ -72,9 +72,11 @@ def main(argv):
                 netlists.append(str(target).replace(cell, "{cell}"))
             if len(set(netlists)) != 1:
                 fail(f"{config}: the cells' extractions don't share one pattern")
+            line = f'extracted = "{library["extracted"]}"'
+            if text.count(line) != 1:
+                fail(f"{config}: no single line {line} to point at the scaled netlist")
             copy = OUT / f"{name}.toml"
-            copy.write_text(text.replace(f'extracted = "{library["extracted"]}"',
-                                         f'extracted = "{netlists[0]}"'))
+            copy.write_text(text.replace(line, f'extracted = "{netlists[0]}"'))
             for bench in settings["bench"]:
                 print(f"# {config}, bench {bench['name']}, {corner['name']}, wiring x {factor:g}",
                       flush=True)
