@@ -296,6 +296,10 @@ of 1d171c5, which differs only in going back to signoff's default and in the doc
 the same figures, verdicts and caught faults, and took 194.7 CPU-minutes and 49 min 15 s. Four
 runs at a time saved about 3% of the CPU (within what this machine varies from run to run)
 and cost 8.5 minutes of wall time, so the default stays.
+The CI run of 3da182b, after a clean-up of the two netlist scripts that leaves their outputs
+byte for byte the same, gave the same figures, verdicts and caught faults in 49 min 52 s and
+201.6 CPU-minutes. Its longest runs against their time-outs: model at tt 14.6 of 45 minutes,
+pce at ss_cold 10.9 of 35, startup at ss_cold 3.0 of 10 and system 19.3 of 75.
 
 Before the MIM plates and the scaled wiring, the CI run of 28da69a took 173.8 CPU-minutes and
 45 min 11 s. The honest port costs more at the corners: pce climbs from code 16 to 12 at
