@@ -40,7 +40,7 @@ $(BUILD)/abbrect_rail.osdi: model/abbrect_rail.va | $(BUILD)
 # scaled by the kit's field-oxide corner parameter, for the top. Magic exits cleanly after a
 # failed script, so the GDS and the extraction are checked for.
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS = rectifier tuning_bank
+LAYOUT_CELLS = rectifier tuning_bank tank_capacitor
 
 layout: plates | $(BUILD)
 	@for cell in $(LAYOUT_CELLS); do \
@@ -59,8 +59,8 @@ layout: plates | $(BUILD)
 # The kit's MIM model has no capacitance to the substrate, so a lone MIM of each size that the
 # schematic-simulated cells use is drawn and extracted as above, and scripts/add_plates.py
 # writes each of those cells to plates/CELL.spice with the plates' capacitance to vss added.
-MIM_SIZES = 15 6
-PLATE_CELLS = tank_capacitor tuning_bank
+MIM_SIZES = 15
+PLATE_CELLS = tuning_bank
 MIM_EXTRACTIONS = $(foreach size,$(MIM_SIZES),$(BUILD)/layout/mim_$(size)x$(size)/extract/mim_$(size)x$(size).spice)
 
 plates: | $(BUILD)
@@ -89,7 +89,7 @@ clean:
 # TESTS AND SIGN-OFF
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: check test signoff system-plot datasheet-plot layout-plot
+.PHONY: check test signoff system-plot datasheet-plot layout-plot port-budget
 
 check: test signoff
 
@@ -101,6 +101,7 @@ signoff: logic model layout
 	@cat signoff/pending
 	signoff run signoff/rectifier.toml
 	signoff run signoff/tuning_bank.toml
+	signoff run signoff/tank_capacitor.toml
 	signoff run signoff/abbrect.toml
 
 # WHOLE CIRCUIT AT TYPICAL
@@ -124,3 +125,13 @@ layout-plot: layout
 	@for cell in $(LAYOUT_CELLS); do \
 	  $(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/layout/$$cell/$$cell.gds doc/$${cell}_layout.png; \
 	done
+
+# PORT BUDGET
+# Capacitance, passive share and conductance of each part on the RF port at code 16 and the
+# -12 dBm amplitude, at the three corners (scripts/port_budget.py, about 6 CPU-minutes).
+# BANK_NETLIST=build/layout/tuning_bank/tuning_bank.scaled.spice takes the drawn bank.
+BANK_NETLIST ?= $(BUILD)/plates/tuning_bank.spice
+TANK_NETLIST ?= $(BUILD)/layout/tank_capacitor/tank_capacitor.scaled.spice
+
+port-budget: layout
+	python3 scripts/port_budget.py --bank $(BANK_NETLIST) --tank $(TANK_NETLIST) --out $(BUILD)/port_budget

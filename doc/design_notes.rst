@@ -929,3 +929,227 @@ within this machine's spread, was not worth 8.5 minutes, and the default stays. 
 CPU-minutes of 28da69a comes from the corners of the honest port: pce climbs four codes down
 at ss_cold and three up at ff_hot, and the model's chain at ss_cold holds its first point for
 its whole count before it gives up.
+
+The drawn port
+--------------
+
+Port budget
+~~~~~~~~~~~
+
+``scripts/port_budget.py`` (``make port-budget``) drives the port with 1.7 V peak at 900 MHz,
+the -12 dBm operating amplitude, with the rail held at 1.35 V and the bank at code 16. A
+zero-volt source in each lead of each part gives that part's own fundamental current, read over
+20 periods after 1 us, so one run holds the whole budget at one corner. Each corner runs a
+second time with every capacitance that follows ``sw_fox_cap`` set to zero, and the difference
+is the part's passive share (wiring and MIM plates). The first two tables come from one run of
+``make port-budget`` on the tree of dc2b3e5, outside CI. The top's port, with the bank's
+schematic and plates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt (fF)
+     - Passive at tt (fF)
+     - ss_cold
+     - ff_hot
+     - Conductance at tt (uS)
+   * - rectifier, extracted
+     - 14.03
+     - 4.27
+     - +3.3%
+     - -2.2%
+     - 15.24
+   * - bank, schematic and plates
+     - 77.92
+     - 14.07
+     - +4.8%
+     - -5.0%
+     - 2.66
+   * - fixed tank, schematic and plates
+     - 7.36
+     - 1.00
+     - +4.1%
+     - -4.5%
+     - 0.07
+   * - RF shunt (limiter)
+     - 3.82
+     - 0
+     - +7.9%
+     - -8.1%
+     - 0
+   * - wire estimates between blocks
+     - 2.50
+     - 2.50
+     - +19%
+     - -19%
+     - 0
+   * - whole port
+     - 105.63
+     - 21.84
+     - +5.0%
+     - -5.0%
+     - 17.95
+
+The rectifier's conductance is the power that the bridge delivers to the held rail. Without its
+passive share the port moves by +1.0% at ss_cold and -1.3% at ff_hot, which is the share of the
+MOS and MIM parts. The passive share is 20.7% of the port, and at 19% it adds about 3.9% in the
+same direction.
+
+With the drawn bank's merged and scaled extraction in place of its schematic the bank reads
+98.20 fF, of which 33.65 fF is passive, and the port reads 125.91 fF with 41.41 fF (33%)
+passive (+7.6% and -7.8% at ss_cold and ff_hot). Magic's values in that extraction, summed over
+both sides, put the bank's passive capacitance here:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Between
+     - Both sides (fF)
+     - What it is
+   * - bus and supplies
+     - 75.2
+     - the bus MIMs' bottom plates (25.8 fF a side) and the trunk along the row
+   * - gate nets and supplies
+     - 39.3
+     - each unit's gate strap and poly, behind its loss resistor, so on the bus at 900 MHz
+   * - plates and supplies or control lines
+     - 42.4
+     - in series with the open units, so it shrinks the step more than it grows the bank
+   * - RF nets and supplies
+     - 9.9
+     - the feeds to the bus MIMs' top plates
+   * - gate nets and plates
+     - 16.2
+     - in parallel with the units
+   * - bus and RF nets
+     - 162.8
+     - met4 over met3 under the MIMs, which Magic counts beside the MIM device
+
+About 62 fF a side hangs between the bus and the supplies. The bus carries about 93% of the
+swing, so it reaches the port almost in full.
+
+What the budget allows
+~~~~~~~~~~~~~~~~~~~~~~
+
+tank_resonance allows 2% of the mid-code tank. The MOS and MIM parts take 1.0 to 1.3% of it,
+so the passive share may add 0.7 to 1.0%, which at 19% is 4 to 5 fF of the 106 fF tank. The
+rectifier's own extracted wiring (4.3 fF) and the wire estimates between blocks (2.5 fF) already
+pass that before any bank or fixed tank is counted. tank_resonance is therefore out of reach on
+any drawn port with this rectifier, and stays pending with its figures.
+
+The bank's bus stack sets a floor of its own. Its MIMs must be large beside the units on the
+bus (about 134 fF a side at code 16), so that the MIM's corner (+13% and -13% for a 15 x 15 um
+device, area and perimeter together) reaches the bank only in part. Each MIM puts 1.4% of
+itself on the bus as bottom plate, which moves at 19%. For a stack k times the units on its
+bus, the bank moves by about 0.19 x 0.014 k f + 0.13 / (1 + k) of itself, where f = k / (1 + k)
+is the share of the swing on the bus. Today's stack (k = 13.7) gives 4.3%. The least is 3.3%
+near k = 6, worth 0.6% of the tank, and it takes 8% off every step (f from 0.93 to 0.86). The
+drawn bank's ss_cold step, 1.399% of the tank, would then miss bank_step's 1.3%, and the
+units can't widen within their drawn column. A smaller stack alone therefore does not open
+the way to a drawn bank, and none was drawn (hand estimate, no run).
+
+The drawn bank's trunk and gate nets carry about 31 fF a side. Halving them and the stack
+together would bring the drawn port without the fixed tank from 118.6 to about 105 fF at
+typical, inside the 110 fF that resonates with the nominal coil, but with a passive share near
+25% and 8% off every step (hand estimate from the tables above). The drawn bank needs a
+different split, in which much less of the tank hangs on a bus that swings, and the rail at
+-12 dBm needs the margin for a tank that moves by about 3% with the corner. Neither was
+reached here (design review, D1).
+
+Fixed tank drawn
+~~~~~~~~~~~~~~~~
+
+``layout/tank_capacitor.tcl`` draws the fixed tank from the kit's generators, one side as a
+cell placed twice, the second time mirrored. The gate device and its loss resistor sit under
+the MIM's bottom plate, so the top node is a via stack, and rf_p and rf_n are the MIMs' top
+plates with no wiring. The resistor's heads are cut to one contact row through the generator's
+own setting, and the clamp and resistor have no guard ring. It passes DRC and LVS in
+``signoff/tank_capacitor.toml``, whose row holds its conductance at the -12 dBm amplitude to
+2 uS on its merged extraction.
+
+Drawn as it was (8.6 um of gate in four fingers a side), the cell read 9.21 fF across the port
+at typical on the port budget, against 7.36 fF for its schematic with MIM plates. About 6 fF a
+side lies between the gate-side nodes and vss: the MIM's bottom plate (2.07 fF), the via stack,
+clamp and resistor head (0.57 fF) and the gate's poly ends and strips (3.47 fF). We drew and
+extracted three gate widths in four fingers and one in two fingers, and read the port at
+typical on the budget harness (run once each outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Fixed tank (fF)
+     - Passive (fF)
+     - Port (fF)
+   * - 8.6 um, 4 fingers
+     - 9.21
+     - 2.85
+     - 107.47
+   * - 5.6 um, 4 fingers
+     - 7.40
+     - 2.91
+     - 105.67
+   * - 6.0 um, 4 fingers
+     - 7.66
+     - 2.90
+     - 105.93
+   * - 5.6 um, 2 fingers
+     - 7.17
+     - 2.67
+     - 105.43
+   * - 5.9 um, 2 fingers (built)
+     - 7.36
+     - 2.67
+     - 105.63
+
+Two fingers leave fewer poly ends on the gate node, and 5.9 um puts the port back at the
+105.63 fF of the schematic cell. The loss resistor follows the new channel and fingers
+(37.3 Ohm). One finger failed DRC in the script as written and was not pursued. On the rail_low
+deck at typical with the code changed (run once outside CI), codes 15, 16 and 17 read 1.3736,
+1.3787 and 1.3573 V, and the resonance at code 16 is 903.3 MHz, as before the drawn cell.
+
+The drawn cell is a third passive, so it moves by +8.4% and -8.4% at the capacitance corners
+(7.98 and 6.74 fF), against about +4% and -4.5% for the schematic with plates, and the port now
+moves by +5.3% and -5.3%. Its own bench integrates with Gear at 200 points a period, because
+under trapezoidal integration the first drawn cell's gate nodes rang by milliamperes at
+ss_cold (7.49 against about 9.4 fF). The top's benches keep trapezoidal integration at 50
+points a period, where the budget harness reads the first drawn cell within 0.1% of the Gear
+figure at all three corners.
+
+A bus stack that shields itself
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bus MIMs' bottom plates (25.8 fF a side) are the largest single item on the bus. We tried
+a stack in which the bus is the middle plate of a kit MIM pair on one footprint: a
+cap_mim_m3_1 from met3 up to met4 and a cap_mim_m3_2 from met4 up to met5, with met3 and met5
+on the RF net and met4 on the bus. The bus is then shielded from the substrate, and the pair
+holds twice the capacitance of one footprint, so two 15 x 15 um footprints a side replace four.
+On the port budget, with each footprint's met3 putting 6.46 fF and its met5 an estimated 0.5 fF
+on the RF net and nothing on the bus (schematic, run once outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank at code 16
+     - tt (fF)
+     - Passive at tt (fF)
+     - ss_cold
+     - ff_hot
+   * - four 15 x 15 um MIMs a side
+     - 77.92
+     - 14.07
+     - +4.8%
+     - -5.0%
+   * - two stacked pairs a side
+     - 70.82
+     - 6.98
+     - +3.2%
+     - -3.4%
+
+The whole port then moves by +3.9% and -3.9% instead of 5.0%. Put back to 105.6 fF with a
+larger fixed tank, it would move by about 3.8%, which is still about 2.5 codes at the
+capacitance corners. On the drawn bank it would take about 7 fF off the port, which leaves the
+drawn port without a fixed tank at about 111 fF with 30% of it passive, because the trunk and
+the gate nets stay. The stack was not adopted: it needs a two-level plate model in
+``scripts/add_plates.py`` and a new MIM cell in the drawn bank, and alone it closes no row.

@@ -16,7 +16,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-CONFIGS = ["signoff/rectifier.toml", "signoff/tuning_bank.toml"]
+CONFIGS = ["signoff/rectifier.toml", "signoff/tuning_bank.toml", "signoff/tank_capacitor.toml"]
 PARAMETERS = "sky130A/libs.tech/combined/continuous/parameters_cap_{}.spice"
 FACTOR = re.compile(r"^\.param\s+sw_fox_cap\s*=\s*\{1\.0\+corner_factor\*([-+0-9.e]+)\}", re.M)
 CAPACITOR = re.compile(r"^(C\S*\s+\S+\s+\S+\s+)([0-9.e+-]+)f\s*$")
