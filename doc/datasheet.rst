@@ -100,8 +100,8 @@ Absolute maximum ratings
 
 The port is characterised up to -6 dBm of available power. The table gives the highest
 voltage across each group of devices at -6 dBm into 200 kOhm at code 16, over the whole 8 us
-run from a discharged rail, surge included (rail_high bench, CI run of 3923ad8, extracted
-rectifier, schematic bank and fixed tank with their MIM plates). The clamps' figures are the
+run from a discharged rail, surge included (rail_high bench, CI run of 815ea7b, extracted
+rectifier and fixed tank, schematic bank with its MIM plates). The clamps' figures are the
 node's peak less the 0.6 V reference on their gate and drain. The 1.8 V devices are held to
 1.95 V by the project's rows. The open bank plates still rise at the end of the run, so their
 figure is a lower bound.
@@ -121,50 +121,50 @@ figure is a lower bound.
      - gate to drain
      - 1.95 V
      - 2.331 V
-     - 2.304 V
-     - 2.340 V
+     - 2.302 V
+     - 2.338 V
    * - vrail
      - every block on the rail, 1.8 V
      - rail to vss
      - 1.95 V
      - 1.816 V
-     - 1.812 V
+     - 1.811 V
      - 1.800 V
    * - bank bus
      - unit gates, 3.3 V native
      - bus to plate
      - 3.3 V
-     - 2.222 V
-     - 2.134 V
-     - 2.313 V
+     - 2.223 V
+     - 2.133 V
+     - 2.312 V
    * - bank bus
      - bus clamp, 1.8 V low-VT
      - bus to reference
      - 1.95 V
      - 1.629 V
-     - 1.542 V
-     - 1.720 V
+     - 1.540 V
+     - 1.719 V
    * - bank plates
      - switches, ties and clamps, 1.8 V
      - plate to vss
      - 1.95 V
      - 1.838 V
-     - 1.590 V
-     - 2.081 V
+     - 1.586 V
+     - 2.079 V
    * - fixed tank gate node
      - gate, 3.3 V native
      - node to vss
      - 3.3 V
-     - 2.090 V
-     - 2.024 V
-     - 2.161 V
+     - 2.111 V
+     - 2.026 V
+     - 2.201 V
    * - fixed tank gate node
      - clamp, 1.8 V low-VT
      - node to reference
      - 1.95 V
-     - 1.490 V
-     - 1.424 V
-     - 1.561 V
+     - 1.511 V
+     - 1.426 V
+     - 1.601 V
 
 Two groups are over their rating. The bridge sees more than 1.95 V at every corner
 (input_peak, pending), and the open plates pass it at ff_hot on the drains of the switches and
@@ -173,19 +173,19 @@ ties, which waits on the bank's redesign with a defined plate level.
 Characteristics
 ---------------
 
-Every figure is from the CI run of 3923ad8 (``signoff run`` on a clean clone, 2026-12-25) at
+Every figure is from the CI run of 815ea7b (``signoff run`` on a clean clone, 2026-12-26) at
 the three corners that CI runs: tt (typical, 27 C), ss_cold (slow transistors, high resistance
 and capacitance, 0 C) and ff_hot (fast transistors, low resistance and capacitance, 70 C).
 Blocks on a fixed supply see 1.5, 1.3 and 1.95 V there; the RF rows make their own rail. The
 source column says what was simulated:
 
-- extracted rectifier, schematic bank: the top with the rectifier from its extracted layout,
-  and the bank and the fixed tank from their schematics with each MIM's plate capacitance to
-  the substrate from a one-device extraction. Every wiring and plate capacitance follows the
-  kit's capacitance corner (x 1.19 at ss_cold, x 0.81 at ff_hot). The drawn bank is not in the
-  top yet (see the README);
-- extracted rectifier or extracted bank: the block's own bench on its extraction, with Magic's
-  values at every corner;
+- extracted rectifier and fixed tank, schematic bank: the top with the rectifier and the fixed
+  tank from their extracted layouts, and the bank from its schematic with each MIM's plate
+  capacitance to the substrate from a one-device extraction. Every wiring and plate capacitance
+  follows the kit's capacitance corner (x 1.19 at ss_cold, x 0.81 at ff_hot). The drawn bank is
+  not in the top yet (see the README);
+- extracted rectifier, extracted bank or extracted fixed tank: the block's own bench on its
+  extraction, with Magic's values at every corner;
 - schematic: the block's schematic alone;
 - model: the rail model, fitted at that corner by the model bench.
 
@@ -201,69 +201,69 @@ source column says what was simulated:
    * - PCE at -8 dBm into 60 kOhm, best code
      - at least 20%
      - 25.12%
-     - 26.11%
-     - 23.57%
-     - extracted rectifier, schematic bank
+     - 26.08%
+     - 23.60%
+     - extracted rectifier and fixed tank, schematic bank
    * - PCE at typical (stretch)
      - at least 30%
      - 25.12% (not met)
      -
      -
-     - extracted rectifier, schematic bank
+     - extracted rectifier and fixed tank, schematic bank
    * - Rail at -8 dBm into 60 kOhm, code 16
      - at least 1.3 V
      - 1.544 V
-     - 1.453 V
-     - 1.407 V
-     - extracted rectifier, schematic bank
+     - 1.442 V
+     - 1.396 V
+     - extracted rectifier and fixed tank, schematic bank
    * - Best code at -8 dBm into 60 kOhm (project)
      - 14 to 18
      - 15
      - 12
      - 19
-     - extracted rectifier, schematic bank, not met at ss_cold and ff_hot
+     - extracted rectifier and fixed tank, schematic bank, not met at ss_cold and ff_hot
    * - Peak input at -8 dBm, best code (project)
      - at most 1.95 V
      - 2.101 V
-     - 2.135 V
-     - 2.057 V
-     - extracted rectifier, schematic bank, not met
+     - 2.134 V
+     - 2.058 V
+     - extracted rectifier and fixed tank, schematic bank, not met
    * - Rail at -12 dBm into 200 kOhm, code 16
      - at least 1.3 V
      - 1.379 V
-     - 1.237 V
-     - not settled (1.198 V at 8 us)
-     - extracted rectifier, schematic bank, not met at ss_cold and ff_hot
+     - 1.218 V
+     - not settled (1.186 V at 8 us)
+     - extracted rectifier and fixed tank, schematic bank, not met at ss_cold and ff_hot
    * - Mid-code resonance with the nominal coil (project)
      - 891 to 909 MHz
      - 903.3 MHz
-     - 880.6 MHz
+     - 879.0 MHz
      - not measured
-     - extracted rectifier, schematic bank, not met at ss_cold and ff_hot
+     - extracted rectifier and fixed tank, schematic bank, not met at ss_cold and ff_hot
    * - Rail at -6 dBm into 200 kOhm
      - 1.75 to 1.95 V
      - 1.815 V
      - 1.810 V
-     - 1.799 V
-     - extracted rectifier, schematic bank
+     - 1.798 V
+     - extracted rectifier and fixed tank, schematic bank
    * - Peak rail after carrier on at -6 dBm (project)
      - at most 1.95 V
      - 1.816 V
-     - 1.812 V
+     - 1.811 V
      - 1.800 V
-     - extracted rectifier, schematic bank
+     - extracted rectifier and fixed tank, schematic bank
    * - Peak input at -6 dBm (project)
      - at most 1.95 V
      - 2.331 V
-     - 2.304 V
-     - 2.340 V
-     - extracted rectifier, schematic bank, not met
+     - 2.302 V
+     - 2.338 V
+     - extracted rectifier and fixed tank, schematic bank, not met
    * - Start-up to reset release at -12 dBm
      - at most 20 us
      - 2.25 us
-     - 4.46 us
-     - 2.53 us
-     - extracted rectifier, schematic bank
+     - 4.94 us
+     - 2.59 us
+     - extracted rectifier and fixed tank, schematic bank
    * - Reset release, 10 and 100 us ramps
      - 1.05 to 1.25 V
      - 1.135 to 1.157 V
@@ -311,25 +311,25 @@ source column says what was simulated:
      - 1.534 V
      -
      -
-     - extracted rectifier, schematic bank
+     - extracted rectifier and fixed tank, schematic bank
    * - Code changes made by the search
      - at least 2
      - 4
      -
      -
-     - extracted rectifier, schematic bank
+     - extracted rectifier and fixed tank, schematic bank
    * - First step up rejected (project)
      - 1
      - 1
      -
      -
-     - extracted rectifier, schematic bank
+     - extracted rectifier and fixed tank, schematic bank
    * - Down steps kept (project)
      - at least 2
      - 2
      -
      -
-     - extracted rectifier, schematic bank
+     - extracted rectifier and fixed tank, schematic bank
    * - Rectifier alone behind the coil, -12 dBm into 200 kOhm
      - at least 1.3 V
      - 1.436 V
@@ -342,12 +342,18 @@ source column says what was simulated:
      - 1.399%
      - 1.676%
      - extracted bank
+   * - Fixed tank conductance at 1.7 V peak, alone (project)
+     - at most 2 uS
+     - 0.073 uS
+     - 0.085 uS
+     - 0.064 uS
+     - extracted fixed tank
    * - Model against transistors, -12 to -6 dBm, code 16
      - at most 5%
-     - 2.35%
+     - 2.34%
      - not measured
-     - 12.95%
-     - model and extracted rectifier, schematic bank; not met at ss_cold and ff_hot
+     - 13.23%
+     - model and extracted rectifier and fixed tank, schematic bank; not met at ss_cold and ff_hot
    * - Calibration at -8 dBm into 60 kOhm, coil +-5%
      - at least 38 of 40
      - 40
@@ -423,7 +429,7 @@ rail at code 16 reaches about 1.24 V with the coil 5% low or 5% high (1.248 V an
 after 8 us, not yet settled), above the 1.15 V release. With the coil 5% off in the same
 direction as the capacitance corner it stays under release: 0.92 V at ff_hot with the coil 5%
 low and 0.59 V at ss_cold with the coil 5% high, both still moving after 8 us (rail_low deck
-with the coil changed, each run once outside CI). The tag therefore starts at -12 dBm over a
+with the coil changed, each run once outside CI before the fixed tank was drawn). The tag therefore starts at -12 dBm over a
 coil range of about 5% either way at typical, and less at the capacitance corners.
 
 Curves
@@ -434,7 +440,8 @@ the same CI run.
 
 Rail and PCE against available power at code 16 with the nominal coil, into 60 kOhm (circles,
 solid) and 200 kOhm (squares, dashed). Lines are the model at tt and ff_hot, markers the
-transistors of the RF blocks behind the source and coil (extracted rectifier, schematic bank).
+transistors of the RF blocks behind the source and coil (extracted rectifier and fixed tank,
+schematic bank).
 The model bench stopped at ss_cold before its tables, so that corner is left out. At ff_hot the
 model reads 7 to 13% under the transistors up to -8 dBm (model_agreement, pending).
 Above about -8 dBm into 200 kOhm the limiter holds the rail near 1.82 V.
@@ -444,7 +451,7 @@ Above about -8 dBm into 200 kOhm the limiter holds the rail near 1.82 V.
 Rail against code at -8 dBm into 60 kOhm at typical, on the model, with the coil at nominal
 and 5% off. The model's best code lies above the transistors': at -8 dBm into 60 kOhm with the
 nominal coil it is 17 at tt and 20 at ff_hot, against the transistors' 15 and 19 (model.best_code
-and pce.best_code, CI run of 3923ad8; the model bench gave no figure at ss_cold). Calibration
+and pce.best_code, CI run of 815ea7b; the model bench gave no figure at ss_cold). Calibration
 hits are counted against the model's own swept optimum, not the transistors' best code.
 
 .. image:: rail_code.png
@@ -455,19 +462,24 @@ the 40 offsets (6 mV sigma, fixed seeds) at each coil.
 .. image:: calibration.png
 
 Power-up with the search logic at typical, -8 dBm into 60 kOhm, coil 5% high (system bench,
-extracted rectifier, schematic bank, CI run of 3923ad8). rst_n releases at 1.148 V and the
-search then rejects code 17 and climbs down to 13.
+extracted rectifier, schematic bank and fixed tank, CI run of 3923ad8). rst_n releases at
+1.148 V and the search then rejects code 17 and climbs down to 13. The CI run of 815ea7b, with
+the fixed tank drawn, made the same code steps and released at 1.1475 V.
 
 .. image:: system_tt.png
 
 Layouts
 -------
 
-The rectifier (76.8 um2) is drawn with its cross-coupled pairs placed A B B A. The bank
-(141.3 x 86.0 um) is drawn and passes DRC and LVS, but its extraction adds about 34 fF across
-the port, more than the tank has room for, so the top still runs on its schematic.
+The rectifier (76.8 um2) is drawn with its cross-coupled pairs placed A B B A, and the fixed
+tank (16.9 x 7.8 um) as two mirrored sides, each a native gate and its loss resistor under a
+6 x 6 um MIM. Both run in the top from their extractions. The bank (141.3 x 86.0 um) is drawn
+and passes DRC and LVS, but its extraction adds about 34 fF across the port, more than the tank
+has room for, so the top still runs on its schematic.
 
 .. image:: rectifier_layout.png
+
+.. image:: tank_capacitor_layout.png
 
 .. image:: tuning_bank_layout.png
 

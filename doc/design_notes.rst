@@ -1153,3 +1153,13 @@ capacitance corners. On the drawn bank it would take about 7 fF off the port, wh
 drawn port without a fixed tank at about 111 fF with 30% of it passive, because the trunk and
 the gate nets stay. The stack was not adopted: it needs a two-level plate model in
 ``scripts/add_plates.py`` and a new MIM cell in the drawn bank, and alone it closes no row.
+
+Time-outs on the drawn fixed tank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of 815ea7b passed, but two runs took more than a third of their time-outs. Startup
+at ss_cold took 3.4 minutes of its 10, because the rail now releases at 4.94 us against 4.46 us
+before, and the hold-swap fault's rerun of the model bench at tt took 15.7 minutes of its 45.
+The time-outs are now 11 and 48 minutes. The same run took 200.5 CPU-minutes, against 201.6 in
+the CI run of 3da182b, so the fixed tank's own configuration and its extraction in the top cost
+about nothing.

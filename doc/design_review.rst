@@ -211,7 +211,8 @@ the datasheet. It read the project as a designer would, extracted one kit MIM in
 short block benches, and made two CI runs on clean clones of this machine class. D6 is partly
 fixed by the cost work recorded in the README ("Benches" and "CI"), and CI is still over its
 CPU budget. D2 and D4 were then closed with the parasitics that follow the capacitance corner,
-and D5 in part. D1, D3 and the rest of D5 wait for the drawn port.
+and D5 in part. D1, D3 and the rest of D5 wait for the drawn port, of which the fixed tank is
+drawn and in the top.
 
 .. list-table::
    :header-rows: 1
@@ -227,10 +228,14 @@ and D5 in part. D1, D3 and the rest of D5 wait for the drawn port.
        63.7 fF on the schematic, and on it the top's rail falls from 1.3 V to 0.91 V within
        1 us at -12 dBm into 200 kOhm at typical, so the search would never start.
      - fatal
-     - Open. The bank's passive share is to be cut and budgeted, the fixed tank drawn, and the
-       fixed tank and coil picked again on the drawn port.
-     - pending layout_tuning_bank; later pce, rail_low, rail_high, startup and system with
-       every RF block's layout key
+     - Open. The port is budgeted (design notes, "The drawn port"). The drawn bank reads
+       98.2 fF at code 16 at typical, 33.7 fF of it passive, with about 62 fF a side between
+       each bus and the supplies. A smaller bus stack (hand estimate) and a self-shielding
+       stack (schematic) leave no room for it in the tank, so the bank's split has to change.
+       The fixed tank is drawn, in the top from its extraction and re-trimmed (design notes,
+       "Fixed tank drawn"). The coil stays at 284 nH.
+     - ``make port-budget``, run once outside CI; pending layout_tuning_bank; the fixed tank in
+       signoff/tank_capacitor.toml and in every top bench of the CI run of 815ea7b
    * - D2
      - The fixed tank leaves out its MIM plates. A 17 x 17 um MIM puts 7.71 fF from its bottom
        plate and 1.75 fF from its top plate on the substrate, about 3.9 fF across the port,
