@@ -941,9 +941,9 @@ the -12 dBm operating amplitude, with the rail held at 1.35 V and the bank at co
 zero-volt source in each lead of each part gives that part's own fundamental current, read over
 20 periods after 1 us, so one run holds the whole budget at one corner. Each corner runs a
 second time with every capacitance that follows ``sw_fox_cap`` set to zero, and the difference
-is the part's passive share (wiring and MIM plates). The first two tables come from one run of
-``make port-budget`` on the tree of dc2b3e5, outside CI. The top's port, with the bank's
-schematic and plates:
+is the part's passive share (wiring and MIM plates). The first table and the drawn bank's figures
+below come from two runs of the script on the tree of dc2b3e5 (the second with the drawn bank),
+outside CI. The top's port, with the bank's schematic and plates:
 
 .. list-table::
    :header-rows: 1
@@ -1042,7 +1042,7 @@ The bank's bus stack sets a floor of its own. Its MIMs must be large beside the 
 bus (about 134 fF a side at code 16), so that the MIM's corner (+13% and -13% for a 15 x 15 um
 device, area and perimeter together) reaches the bank only in part. Each MIM puts 1.4% of
 itself on the bus as bottom plate, which moves at 19%. For a stack k times the units on its
-bus, the bank moves by about 0.19 x 0.014 k f + 0.13 / (1 + k) of itself, where f = k / (1 + k)
+bus, the stack moves the bank by about 0.19 x 0.014 k f + 0.13 / (1 + k) of itself, where f = k / (1 + k)
 is the share of the swing on the bus. Today's stack (k = 13.7) gives 4.3%. The least is 3.3%
 near k = 6, worth 0.6% of the tank, and it takes 8% off every step (f from 0.93 to 0.86). The
 drawn bank's ss_cold step, 1.399% of the tank, would then miss bank_step's 1.3%, and the
@@ -1072,7 +1072,7 @@ Drawn as it was (8.6 um of gate in four fingers a side), the cell read 9.21 fF a
 at typical on the port budget, against 7.36 fF for its schematic with MIM plates. About 6 fF a
 side lies between the gate-side nodes and vss: the MIM's bottom plate (2.07 fF), the via stack,
 clamp and resistor head (0.57 fF) and the gate's poly ends and strips (3.47 fF). We drew and
-extracted three gate widths in four fingers and one in two fingers, and read the port at
+extracted three gate widths in four fingers and two in two fingers, and read the port at
 typical on the budget harness (run once each outside CI):
 
 .. list-table::
@@ -1094,6 +1094,10 @@ typical on the budget harness (run once each outside CI):
      - 7.66
      - 2.90
      - 105.93
+   * - 6.4 um, 4 fingers
+     - 7.91
+     - 2.90
+     - 106.17
    * - 5.6 um, 2 fingers
      - 7.17
      - 2.67
@@ -1148,7 +1152,7 @@ on the RF net and nothing on the bus (schematic, run once outside CI):
      - -3.4%
 
 The whole port then moves by +3.9% and -3.9% instead of 5.0%. Put back to 105.6 fF with a
-larger fixed tank, it would move by about 3.8%, which is still about 2.5 codes at the
+larger fixed tank, it would move by about 3.8% (estimate), which is still about 2.5 codes at the
 capacitance corners. On the drawn bank it would take about 7 fF off the port, which leaves the
 drawn port without a fixed tank at about 111 fF with 30% of it passive, because the trunk and
 the gate nets stay. The stack was not adopted: it needs a two-level plate model in
@@ -1162,4 +1166,49 @@ at ss_cold took 3.4 minutes of its 10, because the rail now releases at 4.94 us 
 before, and the hold-swap fault's rerun of the model bench at tt took 15.7 minutes of its 45.
 The time-outs are now 11 and 48 minutes. The same run took 200.5 CPU-minutes, against 201.6 in
 the CI run of 3da182b, so the fixed tank's own configuration and its extraction in the top cost
-about nothing.
+about nothing. The CI run of 43b7e58 took 195.7 CPU-minutes, with startup at ss_cold in
+3.0 minutes and the fault's model rerun in 15.8.
+
+A lower lift for the open plates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At code 16 the open plates are the upper half's, lifted by a follower from the rail to two
+drops below it, so at -6 dBm they ride near the 1.8 V rail. We fed the upper followers from
+vref instead of the rail, which holds the open plates' lowest point near 0.25 V, and ran the
+bank's schematic alone (each run once outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Upper lift from
+     - Plate peak, ff_hot, 2.34 V peak, rail 1.8 V, 4 us
+     - Code 16, ss_cold
+     - Steps down and up, ss_cold
+     - bank_step, ss_cold
+   * - the rail (built)
+     - 2.268 V (1.536 V lowest)
+     - 64.45 fF
+     - 1.726, 1.688 fF
+     - 1.533%
+   * - vref
+     - 1.585 V (0.363 V lowest)
+     - 68.55 fF
+     - 1.635, 1.467 fF
+     - 1.332%
+
+The plates then stay well inside 1.95 V, but an open upper unit keeps more of its channel and
+the up step falls by 13%. On the drawn bank, whose ss_cold step is 1.399%, that would leave
+about 1.22%, under bank_step's 1.3%. This is the first recorded attempt at a defined plate
+level (signoff/pending, plate_level). The level has to come with a unit that holds its step,
+or with devices rated for the swing.
+
+Integration on the drawn bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic gives most fingers of the bank's native devices no source area, as in the fixed tank, and
+the bank's step bench integrates trapezoidally at 50 points a period. We ran the bench's deck
+at ss_cold with Gear at 200 points a period (run once outside CI). It read 73.50, 97.46, 99.01,
+100.68 and 123.82 fF at codes 0, 15, 16, 17 and 31, against 74.04, 98.12, 99.66, 101.28 and
+123.99 fF in CI, and bank_step 1.410% against 1.399%. The same deck trapezoidal at 200 points
+a period read 95.54 fF at code 15, 2% under Gear, so a trapezoidal figure on the drawn cells
+needs a Gear run beside it whenever the time step changes.

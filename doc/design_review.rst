@@ -255,7 +255,9 @@ drawn and in the top.
      - serious (device voltage)
      - Open. Each open plate is to get a defined DC level that settles within a microsecond and
        costs under 1% of the port's power at -12 dBm, or its devices are to be rated for the
-       swing.
+       swing. One attempt, the upper lift fed from vref, brought the plates to 1.585 V but took
+       bank_step at ss_cold from 1.533% to 1.332% on the schematic (design notes, "A lower lift
+       for the open plates").
      - later a project row on the peak plate, bus and gate-node voltage at -6 dBm
    * - D4
      - The extracted and estimated wiring is one number at every corner, while the kit moves

@@ -311,8 +311,11 @@ and runs `make check`. The CI run of 815ea7b on a clean clone with an empty HOME
 exited 0 after 49 min 52 s of wall time on 8 cores and 200.5 CPU-minutes (user and system time
 of `.ci/run` and everything it started, from `/usr/bin/time -v`). It ended SIGNOFF PASS for
 the rectifier, the bank and the fixed tank and SIGNOFF OPEN for the top, with every failure on
-the pending list: input_peak and input_peak_8dbm at every corner, and rail_low_power,
-tank_resonance, best_code and model_agreement at ss_cold and ff_hot. All four planted faults
+the pending list. The CI run of 43b7e58, which shares the layout scripts' paint procedures
+(with byte-identical extractions), raises two time-outs and updates the documents, gave the
+same figures, verdicts and caught faults in 49 min 17 s and 195.7 CPU-minutes. The failures:
+input_peak and input_peak_8dbm at every corner, and rail_low_power, tank_resonance, best_code
+and model_agreement at ss_cold and ff_hot. All four planted faults
 were caught: the rectifier's missing gate via fails lvs, the reset's divider tap one segment
 low fails reset_release, the swapped hold phases fail calibration, and the inverted decision
 sense fails logic_bench.
