@@ -1,8 +1,8 @@
 .subckt tank_capacitor rf_p rf_n vref vss
 
 * RF_P SIDE
-* The MIM blocks the input's DC, so the gate can sit above ground. At about five times the
-* gate node's capacitance it carries a sixth of the swing. The gate is sized on the drawn
+* The MIM blocks the input's DC, so the gate can sit above ground. At about four times the
+* gate node's capacitance it carries a fifth of the swing. The gate is sized on the drawn
 * cell, whose wiring and MIM plates put 2.7 fF across the port at typical, so that code 16
 * is the best code at -12 dBm into 200 kOhm. Two fingers instead of four leave fewer poly
 * ends on the gate node.
