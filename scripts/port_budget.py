@@ -52,6 +52,17 @@ def gated_copy(source, target):
     target.write_text(text.replace("sw_fox_cap", "(sw_fox_cap*wire_on)"))
 
 
+def wire_estimates():
+    """The top's wire loads on rf_p and rf_n, moved onto the wire part's leads."""
+    found = re.findall(r"^cwire_rf_([pn]) rf_\1 vss \{(\S+)\*sw_fox_cap\}$",
+                       (ROOT / "circuit/abbrect.spice").read_text(), re.M)
+    if sorted(side for side, _ in found) != ["n", "p"]:
+        fail("circuit/abbrect.spice has no wire load of the form "
+             "'cwire_rf_p rf_p vss {C*sw_fox_cap}' on each RF net")
+    return "\n".join(f"cwire_{side} wire_{side} 0 {{{value}*sw_fox_cap*wire_on}}"
+                     for side, value in found)
+
+
 # A zero-volt source in each lead of each part gives that part's own fundamental current, so
 # one run holds the whole budget at one corner. With wire_on at 0 every capacitance that
 # follows sw_fox_cap (wiring and MIM plates) is gone, and the difference is the passive share.
@@ -61,7 +72,7 @@ def deck(args, corner, wire_on):
     bias = (ROOT / "circuit/bias.spice").read_text()
     leads = "\n".join(f"v{part}_{side} rf_{side} {part}_{side} 0"
                       for part in PARTS for side in "pn")
-    probes = " ".join(f"{part}" for part in PARTS)
+    probes = " ".join(PARTS)
     return f"""port budget at code {args.code}
 {corner_header(corner)}
 .param wire_on = {wire_on}
@@ -91,8 +102,7 @@ xbank tuning_bank_p tuning_bank_n vrail 0 vref rst_n b4 b3 b2 b1 b0 tuning_bank
 xtank tank_capacitor_p tank_capacitor_n vref 0 tank_capacitor
 xbias vrail 0 ibias nbias bias
 xlimiter vrail 0 vref nbias limiter_p limiter_n limiter
-cwire_p wire_p 0 {{5e-15*sw_fox_cap*wire_on}}
-cwire_n wire_n 0 {{5e-15*sw_fox_cap*wire_on}}
+{wire_estimates()}
 
 .option klu
 .control
