@@ -1167,7 +1167,10 @@ before, and the hold-swap fault's rerun of the model bench at tt took 15.7 minut
 The time-outs are now 11 and 48 minutes. The same run took 200.5 CPU-minutes, against 201.6 in
 the CI run of 3da182b, so the fixed tank's own configuration and its extraction in the top cost
 about nothing. The CI run of 43b7e58 took 195.7 CPU-minutes, with startup at ss_cold in
-3.0 minutes and the fault's model rerun in 15.8.
+3.0 minutes and the fault's model rerun in 15.8. The CI run of 5e32890, with the same figures,
+ran about 9% slower (216.2 CPU-minutes): startup at ss_cold 3.7 minutes, pce at ss_cold 12.5
+and the fault's model rerun 17.1, each over a third of its time-out. The time-outs are now 13,
+40 and 55 minutes, set after that run and not yet through CI.
 
 A lower lift for the open plates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -313,7 +313,9 @@ of `.ci/run` and everything it started, from `/usr/bin/time -v`). It ended SIGNO
 the rectifier, the bank and the fixed tank and SIGNOFF OPEN for the top, with every failure on
 the pending list. The CI run of 43b7e58, which shares the layout scripts' paint procedures
 (with byte-identical extractions), raises two time-outs and updates the documents, gave the
-same figures, verdicts and caught faults in 49 min 17 s and 195.7 CPU-minutes. The failures:
+same figures, verdicts and caught faults in 49 min 17 s and 195.7 CPU-minutes, and the CI run
+of 5e32890 (the port budget reads its wire loads from the top) did the same in 53 min 20 s and
+216.2 CPU-minutes. The failures:
 input_peak and input_peak_8dbm at every corner, and rail_low_power, tank_resonance, best_code
 and model_agreement at ss_cold and ff_hot. All four planted faults
 were caught: the rectifier's missing gate via fails lvs, the reset's divider tap one segment
@@ -339,12 +341,13 @@ hold count at -12 dBm before it gives up. Before the cost work of the last issue
 and 269.0 CPU-minutes (6ba87f1 and 9a63752).
 
 Each bench's time-out (`minutes`) is at least three times its longest wall time in the CI runs
-of 28da69a, 3923ad8, 1d171c5 and 815ea7b, the longest in parentheses: system 75 minutes (20.9),
-pce 35 (10.7), both rail benches 25 (5.8), the model bench 48 (15.7, the hold-swap fault's
-rerun at tt in the CI run of 815ea7b), the bank's step bench 20 (4.9), startup 11 (3.4, ss_cold
-in the CI run of 815ea7b), the flow 15 (1.2) and every other bench 5 (under 0.6). The CI run of
-815ea7b found the model bench's and startup's time-outs under three times those runs (45 and
-10 minutes), and both were raised. The longest single run is the system bench.
+of 28da69a, 3923ad8, 1d171c5, 815ea7b, 43b7e58 and 5e32890, the longest in parentheses: system
+75 minutes (20.9), pce 40 (12.5, ss_cold in the CI run of 5e32890), both rail benches 25 (6.7),
+the model bench 55 (17.1, the hold-swap fault's rerun at tt in the CI run of 5e32890), the
+bank's step bench 20 (4.9), startup 13 (3.7, ss_cold in the CI run of 5e32890), the flow 15
+(1.2) and every other bench 5 (under 0.6). The CI runs of 815ea7b and 5e32890 each found runs
+over a third of their time-outs, and those time-outs were raised after the run; no CI ran after
+the last raise (pce 35 to 40, startup 11 to 13, model 48 to 55). The longest single run is the system bench.
 
 CI is inside its wall-time limit and over its CPU budget of 160 CPU-minutes, which keeps a
 2-core machine inside CI's 120 minutes (signoff/pending, ci_cpu). The model bench at tt runs
