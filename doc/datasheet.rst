@@ -176,14 +176,19 @@ Characteristics
 Every figure is from the CI run of 815ea7b (``signoff run`` on a clean clone, 2026-12-26) at
 the three corners that CI runs: tt (typical, 27 C), ss_cold (slow transistors, high resistance
 and capacitance, 0 C) and ff_hot (fast transistors, low resistance and capacitance, 70 C).
-Blocks on a fixed supply see 1.5, 1.3 and 1.95 V there; the RF rows make their own rail. The
-source column says what was simulated:
+Blocks on a fixed supply see 1.5, 1.3 and 1.95 V there, except the comparator offset, taken at a
+1.4 V rail that is also its common mode. The RF rows make their own rail. The source column says
+what was simulated:
 
 - extracted rectifier and fixed tank, schematic bank: the top with the rectifier and the fixed
   tank from their extracted layouts, and the bank from its schematic with each MIM's plate
   capacitance to the substrate from a one-device extraction. Every wiring and plate capacitance
   follows the kit's capacitance corner (x 1.19 at ss_cold, x 0.81 at ff_hot). The drawn bank is
-  not in the top yet (see the README);
+  not in the top yet (see the README). With the drawn bank in the top the port is far off
+  resonance at code 16. The rows taken at code 16 then fail at every corner (rail at -8 dBm into
+  60 kOhm, rail at -12 dBm into 200 kOhm, rail at -6 dBm into 200 kOhm), and the tag does not
+  leave reset from a discharged rail at -12 dBm, nor at -8 dBm into 60 kOhm with the nominal
+  coil or the coil 5% high, so the search never runs there;
 - extracted rectifier, extracted bank or extracted fixed tank: the block's own bench on its
   extraction, with Magic's values at every corner;
 - schematic: the block's schematic alone;
@@ -215,7 +220,8 @@ source column says what was simulated:
      - 1.544 V
      - 1.442 V
      - 1.396 V
-     - extracted rectifier and fixed tank, schematic bank
+     - extracted rectifier and fixed tank, schematic bank, met on the schematic bank, fails on the
+       drawn bank
    * - Best code at -8 dBm into 60 kOhm (project)
      - 14 to 18
      - 15
@@ -233,7 +239,8 @@ source column says what was simulated:
      - 1.379 V
      - 1.218 V
      - not settled (1.186 V at 8 us)
-     - extracted rectifier and fixed tank, schematic bank, not met at ss_cold and ff_hot
+     - extracted rectifier and fixed tank, schematic bank, not met at ss_cold and ff_hot; fails
+       on the drawn bank at every corner
    * - Mid-code resonance with the nominal coil (project)
      - 891 to 909 MHz
      - 903.3 MHz
@@ -245,7 +252,8 @@ source column says what was simulated:
      - 1.815 V
      - 1.810 V
      - 1.798 V
-     - extracted rectifier and fixed tank, schematic bank
+     - extracted rectifier and fixed tank, schematic bank, met on the schematic bank, fails on the
+       drawn bank
    * - Peak rail after carrier on at -6 dBm (project)
      - at most 1.95 V
      - 1.816 V
@@ -263,7 +271,8 @@ source column says what was simulated:
      - 2.25 us
      - 4.94 us
      - 2.59 us
-     - extracted rectifier and fixed tank, schematic bank
+     - extracted rectifier and fixed tank, schematic bank, met on the schematic bank, fails on the
+       drawn bank
    * - Reset release, 10 and 100 us ramps
      - 1.05 to 1.25 V
      - 1.135 to 1.157 V
@@ -311,13 +320,15 @@ source column says what was simulated:
      - 1.534 V
      -
      -
-     - extracted rectifier and fixed tank, schematic bank
+     - extracted rectifier and fixed tank, schematic bank, met on the schematic bank, fails on the
+       drawn bank
    * - Code changes made by the search
      - at least 2
      - 4
      -
      -
-     - extracted rectifier and fixed tank, schematic bank
+     - extracted rectifier and fixed tank, schematic bank, met on the schematic bank, fails on the
+       drawn bank
    * - First step up rejected (project)
      - 1
      - 1
@@ -429,8 +440,9 @@ rail at code 16 reaches about 1.24 V with the coil 5% low or 5% high (1.248 V an
 after 8 us, not yet settled), above the 1.15 V release. With the coil 5% off in the same
 direction as the capacitance corner it stays under release: 0.92 V at ff_hot with the coil 5%
 low and 0.59 V at ss_cold with the coil 5% high, both still moving after 8 us (rail_low deck
-with the coil changed, each run once outside CI before the fixed tank was drawn). The tag therefore starts at -12 dBm over a
-coil range of about 5% either way at typical, and less at the capacitance corners.
+with the coil changed, each run once outside CI before the fixed tank was drawn). The tag
+therefore starts at -12 dBm on the bank's schematic over a coil range of about 5% either way at
+typical, and less at the capacitance corners.
 
 Curves
 ------
@@ -475,7 +487,8 @@ The rectifier (76.8 um2) is drawn with its cross-coupled pairs placed A B B A, a
 tank (16.9 x 7.8 um) as two mirrored sides, each a native gate and its loss resistor under a
 6 x 6 um MIM. Both run in the top from their extractions. The bank (141.3 x 86.0 um) is drawn
 and passes DRC and LVS, but its extraction adds about 34 fF across the port, more than the tank
-has room for, so the top still runs on its schematic.
+has room for, so the top still runs on its schematic. On the drawn bank the tag does not leave
+reset at -12 dBm (design notes, "Bank on a shared bus").
 
 .. image:: rectifier_layout.png
 

@@ -43,15 +43,15 @@ section CI below). The "Netlist" column says what was simulated:
 |---|---|---|---|---|---|---|
 | pce (-8 dBm, 60 kOhm, best code) | >= 20% | 25.12% | 26.08% | 23.60% | extracted rectifier and fixed tank, schematic bank | met |
 | pce_typical (stretch) | >= 30% | 25.12% | | | extracted rectifier and fixed tank, schematic bank | stretch, not met |
-| rail_mid_code | >= 1.3 V | 1.544 V | 1.442 V | 1.396 V | extracted rectifier and fixed tank, schematic bank | met |
+| rail_mid_code | >= 1.3 V | 1.544 V | 1.442 V | 1.396 V | extracted rectifier and fixed tank, schematic bank | met on the schematic bank, fails on the drawn bank |
 | best_code (project) | 14 to 18 | 15 | 12 | 19 | extracted rectifier and fixed tank, schematic bank | pending |
 | input_peak_8dbm (project, at the best code) | <= 1.95 V | 2.101 V | 2.134 V | 2.058 V | extracted rectifier and fixed tank, schematic bank | pending |
-| rail_low_power (-12 dBm, 200 kOhm) | >= 1.3 V | 1.379 V | 1.218 V | not settled (1.186 V at 8 us) | extracted rectifier and fixed tank, schematic bank | pending |
+| rail_low_power (-12 dBm, 200 kOhm) | >= 1.3 V | 1.379 V | 1.218 V | not settled (1.186 V at 8 us) | extracted rectifier and fixed tank, schematic bank | pending, fails on the drawn bank at every corner |
 | tank_resonance (project) | 891 to 909 MHz | 903.3 MHz | 879.0 MHz | not measured | extracted rectifier and fixed tank, schematic bank | pending |
-| rail_high_power (-6 dBm, 200 kOhm) | 1.75 to 1.95 V | 1.815 V | 1.810 V | 1.798 V | extracted rectifier and fixed tank, schematic bank | met |
+| rail_high_power (-6 dBm, 200 kOhm) | 1.75 to 1.95 V | 1.815 V | 1.810 V | 1.798 V | extracted rectifier and fixed tank, schematic bank | met on the schematic bank, fails on the drawn bank |
 | surge_peak (project) | <= 1.95 V | 1.816 V | 1.811 V | 1.800 V | extracted rectifier and fixed tank, schematic bank | met |
 | input_peak (project, -6 dBm) | <= 1.95 V | 2.331 V | 2.302 V | 2.338 V | extracted rectifier and fixed tank, schematic bank | pending |
-| startup | <= 20 us | 2.25 us | 4.94 us | 2.59 us | extracted rectifier and fixed tank, schematic bank | met |
+| startup | <= 20 us | 2.25 us | 4.94 us | 2.59 us | extracted rectifier and fixed tank, schematic bank | met on the schematic bank, fails on the drawn bank |
 | reset_release (10 and 100 us ramps) | 1.05 to 1.25 V | 1.135 to 1.157 V | 1.141 to 1.161 V | 1.128 to 1.153 V | schematic | met |
 | reset_release_mismatch (20 samples, both ramps) | 1.05 to 1.25 V | 1.123 to 1.172 V | | | schematic | met |
 | reset_low_rail (project) | <= 0.2 | 9.4e-5 | 3.8e-4 | 7.4e-5 | schematic | met |
@@ -59,8 +59,8 @@ section CI below). The "Netlist" column says what was simulated:
 | limiter_stability (worst over shunt current) | >= 45 deg | 85.1 deg | 84.7 deg | 85.5 deg | schematic | met |
 | idle_current | <= 2 uA | 0.663 uA | | | schematic | met |
 | comparator_offset (sigma, 30 samples) | <= 6 mV | 2.63 mV | 2.49 mV | 2.85 mV | schematic | met |
-| system_rail (with logic, coil +5%, at 22 us) | >= 1.3 V | 1.534 V | | | extracted rectifier and fixed tank, schematic bank | met |
-| system_search | >= 2 steps | 4 | | | extracted rectifier and fixed tank, schematic bank | met |
+| system_rail (with logic, coil +5%, at 22 us) | >= 1.3 V | 1.534 V | | | extracted rectifier and fixed tank, schematic bank | met on the schematic bank, fails on the drawn bank |
+| system_search | >= 2 steps | 4 | | | extracted rectifier and fixed tank, schematic bank | met on the schematic bank, fails on the drawn bank |
 | search_first_step (project) | 1 | 1 | | | extracted rectifier and fixed tank, schematic bank | met |
 | search_gains (project) | >= 2 | 2 | | | extracted rectifier and fixed tank, schematic bank | met |
 | rectifier_rail (rectifier alone) | >= 1.3 V | 1.436 V | 1.474 V | 1.408 V | extracted rectifier | met |
@@ -126,7 +126,6 @@ locked ff_hot capacitance and a 1.3 V rail for the blocks on the rail:
 | Bench | Figure | ss_low | ff_high | ff70, 1.3 V rail |
 |---|---|---|---|---|
 | rail_low | rail_v (resonance) | 1.403 V (914.7 MHz) | 1.322 V (894.8 MHz) | |
-| startup | <= 20 us | 2.25 us | 4.94 us | 2.59 us | extracted rectifier and fixed tank, schematic bank | met |
 | rail_high | rail_v, peak_v, vdiff_peak_v | 1.822, 1.835, 2.324 V | 1.767, 1.768, 2.292 V | |
 | clamp | rail_v at 5 and 150 uA | 1.826, 1.831 V | 1.818, 1.824 V | 1.818, 1.824 V |
 | por | release_v at 10 and 100 us ramps | 1.165, 1.141 V | 1.147, 1.127 V | 1.147, 1.126 V |
@@ -182,9 +181,10 @@ above its axis and its n half below, with the switch (and in the lower half the 
 device) on the axis, and each plate stays on li inside its column. The extraction puts 1.2 to
 1.4 fF on a plate a unit, and bank_step reads 1.521, 1.399 and 1.676% at tt, ss_cold and ff_hot
 (the smaller of the two steps at mid code, bank alone at 1.7 V peak, `signoff run
-signoff/tuning_bank.toml`). The drawn bank still can't go into the top. Its extraction reads
-98.0 fF at code 16 against 63.7 fF on the schematic, because about 40 fF a side lies
-between each bus and vss, mostly the MIMs' bottom plates over the substrate and the bus trunk.
+signoff/tuning_bank.toml`). The drawn bank still can't go into the top. On it the tag does not
+leave reset at -12 dBm (design notes, "Bank on a shared bus"). Its extraction reads 98.0 fF at
+code 16 against 63.7 fF on the schematic, because about 40 fF a side lies between each bus and
+vss, mostly the MIMs' bottom plates over the substrate and the bus trunk.
 That fills the tank before the rectifier and the RF shunt are counted, so the top is simulated
 on the bank's schematic, with the plate capacitance of its bus MIMs (design notes, "Bank on a
 shared bus" and "Parasitics that follow the corner").
