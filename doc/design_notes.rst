@@ -1170,7 +1170,8 @@ about nothing. The CI run of 43b7e58 took 195.7 CPU-minutes, with startup at ss_
 3.0 minutes and the fault's model rerun in 15.8. The CI run of 5e32890, with the same figures,
 ran about 9% slower (216.2 CPU-minutes): startup at ss_cold 3.7 minutes, pce at ss_cold 12.5
 and the fault's model rerun 17.1, each over a third of its time-out. The time-outs are now 13,
-40 and 55 minutes, set after that run and not yet through CI.
+40 and 55 minutes, set after that run. The CI run of b550c61, the first on them, ran out of none
+and took 174.9 CPU-minutes.
 
 A lower lift for the open plates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

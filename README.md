@@ -315,7 +315,9 @@ the pending list. The CI run of 43b7e58, which shares the layout scripts' paint 
 (with byte-identical extractions), raises two time-outs and updates the documents, gave the
 same figures, verdicts and caught faults in 49 min 17 s and 195.7 CPU-minutes, and the CI run
 of 5e32890 (the port budget reads its wire loads from the top) did the same in 53 min 20 s and
-216.2 CPU-minutes. The failures:
+216.2 CPU-minutes. The CI run of b550c61, which changes documents only, did the same in
+43 min 8 s and 174.9 CPU-minutes, so this machine varies by about a fifth from run to run on
+the same work. The failures:
 input_peak and input_peak_8dbm at every corner, and rail_low_power, tank_resonance, best_code
 and model_agreement at ss_cold and ff_hot. All four planted faults
 were caught: the rectifier's missing gate via fails lvs, the reset's divider tap one segment
@@ -346,8 +348,9 @@ of 28da69a, 3923ad8, 1d171c5, 815ea7b, 43b7e58 and 5e32890, the longest in paren
 the model bench 55 (17.1, the hold-swap fault's rerun at tt in the CI run of 5e32890), the
 bank's step bench 20 (4.9), startup 13 (3.7, ss_cold in the CI run of 5e32890), the flow 15
 (1.2) and every other bench 5 (under 0.6). The CI runs of 815ea7b and 5e32890 each found runs
-over a third of their time-outs, and those time-outs were raised after the run; no CI ran after
-the last raise (pce 35 to 40, startup 11 to 13, model 48 to 55). The longest single run is the system bench.
+over a third of their time-outs, and those time-outs were raised after the run (pce 35 to 40,
+startup 11 to 13, model 48 to 55). The CI run of b550c61, the first after that raise, ran out of
+no time-out. The longest single run is the system bench.
 
 CI is inside its wall-time limit and over its CPU budget of 160 CPU-minutes, which keeps a
 2-core machine inside CI's 120 minutes (signoff/pending, ci_cpu). The model bench at tt runs
